@@ -15,8 +15,9 @@ xbn1 ab_gate_p ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 p
 xbn2 cascode_p ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode bias
-* strong inversion, top nodes about 0.3 V below vdd
-xcp cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strong inversion; l=2 holds the top sources out of triode when the p pair
+* sends the whole branch current through the cascodes at 1.62 V and 105 C
+xcp cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * strong inversion, bottom nodes near 0.35 V
 xcn cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -35,16 +36,17 @@ xsn2 ab_gate_n ab_gate_n stack_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0
 xmp1 top_m ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=3 ad=48.72 as=48.72 pd=336.58 ps=336.58
 * same as xmp1
 xmp2 top_p ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=3 ad=48.72 as=48.72 pd=336.58 ps=336.58
-* weak inversion for headroom, l=1 for gain
-xmp3 float_top cascode_p top_m vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* weak inversion at 57 uA for headroom, l=1 for gain
+xmp3 float_top cascode_p top_m vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * same as xmp3
-xmp4 gp cascode_p top_p vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmp4 gp cascode_p top_p vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * bottom mirror
-* input side, l=3 trades offset against the float_bot pole
-xmn1 bot_m float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* input side. w/l=12 keeps it saturated at 0.39 V while the p pair adds
+* its tail (about 100 uA at ff 105 C); l=2 trades offset against the float_bot pole
+xmn1 bot_m float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * same as xmn1
-xmn2 bot_p float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn2 bot_p float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * weak inversion for headroom, l=1 for gain
 xmn3 float_bot cascode_n bot_m vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * same as xmn3
