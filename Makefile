@@ -2,9 +2,12 @@ BUILD ?= build
 RTL := $(abspath rtl)
 COSIM := $(BUILD)/cosim
 
-.PHONY: all rtl netlists test calibrate signoff clean
+.PHONY: all rtl layout netlists test calibrate signoff clean
 
-all: rtl
+LAYOUT_CELLS := trim_dac input_pairs summing
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: rtl layout
 
 rtl: $(BUILD)/cal_search_cosim.so
 
@@ -17,6 +20,13 @@ $(BUILD)/cal_search_cosim.so: $(RTL)/cal_search_cosim.sv $(RTL)/cal_search.sv
 	cd $(COSIM) && ngspice -b vlnggen -- --top-module cal_search_cosim -Wall \
 		$(RTL)/cal_search.sv cal_search_cosim.v
 	cp $(COSIM)/cal_search_cosim.so $@
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+# each script writes its own build/layout/CELL.gds
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) $< </dev/null
 
 netlists:
 	tclsh tools/trim_dac.tcl
@@ -31,4 +41,4 @@ signoff: rtl
 	signoff run signoff/caeladr.toml
 
 clean:
-	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests
+	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout
