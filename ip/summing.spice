@@ -36,10 +36,10 @@ xsn2 ab_gate_n ab_gate_n stack_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0
 xmp1 top_m ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=3 ad=48.72 as=48.72 pd=336.58 ps=336.58
 * same as xmp1
 xmp2 top_p ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=3 ad=48.72 as=48.72 pd=336.58 ps=336.58
-* weak inversion at 57 uA for headroom, l=1 for gain
-xmp3 float_top cascode_p top_m vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* weak inversion for headroom, l=1 for gain; wider lowers the top_p pole
+xmp3 float_top cascode_p top_m vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * same as xmp3
-xmp4 gp cascode_p top_p vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xmp4 gp cascode_p top_p vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * bottom mirror
 * input side. w/l=12 keeps it saturated at 0.39 V while the p pair adds
