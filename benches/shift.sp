@@ -31,12 +31,10 @@ xrload out mid 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 op
 let offset_900 = v(out) - v(in)
 echo "offset_900 = $&offset_900"
-print v(xdut.bot_p) v(xdut.bot_m) v(xdut.top_p) v(xdut.top_m) v(xdut.gp) v(xdut.gn) v(xdut.xsumming.float_top) v(xdut.xsumming.float_bot) v(xdut.xpairs.nsource) v(xdut.xpairs.psource) v(xdut.xpairs.mirror) v(xdut.xsumming.cascode_n) v(xdut.xsumming.cascode_p)
 alter vin dc = 0.15
 op
 let offset_150 = v(out) - v(in)
 echo "offset_150 = $&offset_150"
-print v(xdut.bot_p) v(xdut.bot_m) v(xdut.top_p) v(xdut.top_m) v(xdut.gp) v(xdut.gn) v(xdut.xsumming.float_top) v(xdut.xsumming.float_bot) v(xdut.xpairs.nsource) v(xdut.xpairs.psource) v(xdut.xpairs.mirror)
 alter vin dc = 0.3
 op
 let offset_300 = v(out) - v(in)
@@ -45,7 +43,6 @@ alter vin dc = 0.5
 op
 let offset_500 = v(out) - v(in)
 echo "offset_500 = $&offset_500"
-print v(xdut.bot_p) v(xdut.bot_m) v(xdut.top_p) v(xdut.top_m) v(xdut.gp) v(xdut.gn) v(xdut.xsumming.float_top) v(xdut.xsumming.float_bot) v(xdut.xpairs.nsource) v(xdut.xpairs.psource) v(xdut.xpairs.mirror)
 alter vin dc = 0.65
 op
 let offset_650 = v(out) - v(in)

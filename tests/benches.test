@@ -274,6 +274,41 @@ test loop-extra-level {a record past the last level fails} -body {
     post loop_post.tcl $dir 1.62
 } -returnCodes error -match glob -result {*more levels*}
 
+# offset shift
+
+proc shift_log {dir offsets} {
+    set handle [open [file join $dir run.log] w]
+    puts $handle "Circuit: caeladr offset across the input range at code 64"
+    foreach {level value} $offsets {
+        puts $handle "offset_$level = $value"
+    }
+    close $handle
+}
+
+test shift-worst {the largest shift from the 0.9 V offset is reported, either sign} -body {
+    set dir [makeDirectory shift]
+    shift_log $dir {900 -0.0002 150 -0.0009 300 0.0001 500 -0.0004 650 -0.0003}
+    near [dict get [post shift_post.tcl $dir 1.8] shift_mv] 0.7 1e-6
+} -result 1
+
+test shift-worst-other {a larger shift above the 0.9 V offset is found too} -body {
+    set dir [makeDirectory shift_other]
+    shift_log $dir {900 -0.0002 150 -0.0003 300 0.0001 500 -0.0004 650 0.0010}
+    near [dict get [post shift_post.tcl $dir 1.8] shift_mv] 1.2 1e-6
+} -result 1
+
+test shift-missing-level {a log without one level fails} -body {
+    set dir [makeDirectory shift_missing]
+    shift_log $dir {900 -0.0002 150 -0.0003 300 0.0001 500 -0.0004}
+    post shift_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*offset_650 was not printed*}
+
+test shift-garbled {a garbled offset fails} -body {
+    set dir [makeDirectory shift_garbled]
+    shift_log $dir {900 -0.0002 150 nan 300 0.0001 500 -0.0004 650 0.0}
+    post shift_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*not a number*}
+
 # command benches
 
 test command-outside-signoff {a command bench run without signoff's settings fails} -body {
