@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand calculation,
-and a second time later for the DAC budget and the loop bench. Each finding below
+and a second time later for the DAC budget and the loop bench, then once more
+after the first cut of the whole circuit and before the layout. Each finding below
 gives the failing case, its severity, the fix now in the design or the reason for
 none, and the test or run that covers it. "Pending" means the covering test is
 listed in ``signoff/pending`` and is not built yet.
@@ -99,3 +100,58 @@ listed in ``signoff/pending`` and is not built yet.
      - The loop bench sweeps the input from 0.15 V to VDD-0.15 V in 50 mV steps and
        prints the worst margin.
      - loop bench (row phase_margin).
+   * - R13
+     - Without mismatch and trimmed at 0.9 V, the offset at 0.15 to 0.5 V moved by
+       up to 2 mV at the hot fast corners, and the start-up bench at (ff, 1.62 V,
+       105 C) settled 2.06 mV from its input.
+     - serious
+     - The bottom mirror fell into triode when the p pair added its tail, and the
+       top cascodes lost headroom when they carried the whole top current. The
+       mirror is W 24 um, L 2 um and the top cascode bias is longer (see the design
+       notes on the offset across the input range).
+     - shift bench (row offset_shift, at most 0.5 mV at the locked corners and the
+       crossings); startup row at the crossings.
+   * - R14
+     - Every operating point needs gmin stepping, so the loop bench takes about
+       three times its CPU budget.
+     - medium
+     - Not fixed. No net lacks a DC path and no second solution was found. Three
+       attempts (tolerances, node sets, other ratios of the class-AB devices) are
+       recorded in the design notes on the benches.
+     - run-time table in the design notes; row cpu_loop_bench in signoff/pending.
+   * - R15
+     - A dummy column of the DAC with its middle diffusion floating extracts as an
+       extra device, so LVS fails.
+     - serious
+     - Every diffusion of a dummy is contacted to the dummy's one net, in every
+       drawn block.
+     - lvs of trim_dac, input_pairs and summing in their own configurations; the
+       planted fault dac_unit_miswired.
+   * - R16
+     - The layout, model, faults and crossings would take CI to 31 to 40 minutes.
+     - serious
+     - The analog configurations and the crossings run in parallel with the main
+       sign-off, and the carry rows moved from 32 whole-circuit runs to a DC bench
+       of the DAC alone.
+     - CI time recorded in the run-time table of the design notes.
+   * - R17
+     - The carry-sigma row from eight samples flips on a new seed draw about one
+       time in three.
+     - medium
+     - The carry rows run on the DAC-alone bench with 64 samples at every locked
+       corner.
+     - carry rows of signoff/trim_dac.toml.
+   * - R18
+     - A fault on the phase margin never reruns the model bench, so it cannot show
+       that it moves a figure of the model.
+     - medium
+     - The model bench will print the margin of its own fitted poles under a row of
+       its own, and a second fault entry will apply the same patch to it.
+     - the planted fault miller_quarter (row phase_margin); the model row and the
+       fault miller_quarter_model are listed in signoff/pending with the model.
+   * - R19
+     - A configuration without the layout keys would simulate a drawn block's bare
+       schematic, without its estimated wire loads or extraction.
+     - medium
+     - signoff/caeladr.toml and signoff/crossings.toml carry the same layout keys.
+     - the rows of signoff/crossings.toml, on the extracted core.

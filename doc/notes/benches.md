@@ -10,6 +10,12 @@ Failures met while bringing up the sign-off benches on the whole circuit, with t
 
 **Wrong loop gain from the first probe formula.** The double-injection formula as first written gave a loop gain of -0.5 on a loop whose gain is 990. The source and current directions of the formula did not match those of the probe in the deck. Fix: the loop gain is computed from the voltage and current return ratios, T = (Tv Ti - 1)/(Tv + Ti + 2), and a test checks it against an ideal loop with a known gain, simulated with the same probe.
 
-**Every operating point needs gmin stepping.** Newton's method alone does not converge on the operating point of the summing stage and output stage, with or without the rest of the circuit, and `itl1` up to 2000 does not help. Each `op` and each `ac` therefore costs about half a second, and the loop bench, with 62 AC analyses, took 32 s against its 30 s budget. `.option noopiter`, which goes straight to gmin stepping, saves about 15 % with the same results. With the DAC units as two devices in series each operating point takes about three times as long, and the loop bench now takes about 63 s. Node sets on the units' middle nodes did not help, and fewer frequency points change nothing, because the operating points dominate. Not fixed yet, and listed in signoff/pending. The operating points found are the expected ones (output within 0.2 mV of the input at 0.9 V), and a first look points at the class-AB control loops of the summing stage.
+**Every operating point needs gmin stepping.** Newton's method alone does not converge on the operating point of the whole circuit, and `itl1` up to 2000 does not help. Each `op` and each `ac` therefore costs about 1.5 s, and the loop bench, with 62 AC analyses, takes about 90 to 110 s on one core against its 30 s budget. `.option noopiter`, which goes straight to gmin stepping, saves about 15 % with the same results. The cause was looked for in scratch decks of the schematic at tt. Newton converges in one step from the exact solution given as node sets on all 24 nets of the summing and output stages, so no net lacks a DC path. The bias block alone converges, but not once its cascoded sink drives a diode, unless the start-up pull-up is taken out. The summing and output stages with ideal input-pair currents converge only without the class-AB control device xabp. The basin of Newton's method is narrow around the start-up loop and the class-AB loops, and no second solution was found from eight different starting points. Three attempts to remove the stepping failed:
+
+1. The kit's default tolerances in place of the project's (reltol 1e-5, abstol 1e-13, vntol 1e-7): every operating point still needs gmin stepping.
+2. Node sets on the start-up sense node, gp, gn, float_top and float_bot at their 0.9 V values: the 0.9 V operating point converges directly (1.4 s instead of 3.0 s for a one-point deck), but every other input level and every AC analysis still steps, and the loop bench time did not change.
+3. Other ratios of the floating source and control (xfsn at 16 units, xfsp at 18, xabp at 9) and other stepping options (gminsteps 0 and 10, itl1 30): none converges without stepping, and noopiter stays the fastest.
+
+The loop bench therefore stays over its CPU budget and is listed in signoff/pending.
 
 **Start-up transient stalled after the DAC change.** With every DAC unit made of two devices in series, the start-up bench at ff_hot ran for more than five minutes without finishing: under `uic` the 148 middle nodes between the series devices start at 0 V with almost no capacitance, and the time step collapsed. Fix: each middle node carries a 1 fF wire load (its share of the shared diffusion and strap), written by the DAC generator, and the bench runs its two supply ramps one after the other on one copy of the circuit (30 us after the 100 ns ramp, then 130 us with the 100 us ramp) instead of two copies in one transient. The bench now takes 13 to 14 s.
