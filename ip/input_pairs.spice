@@ -32,17 +32,4 @@ xrv switch_gate switch_diode vss sky130_fd_pr__res_high_po w=0.35 l=60
 * lvt diode tracks the n pair threshold
 xnv switch_diode switch_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* wire loads
-cw_inp inp vss 10f
-cw_inn inn vss 10f
-cw_top_p top_p vss 8f
-cw_top_m top_m vss 8f
-cw_bot_p bot_p vss 8f
-cw_bot_m bot_m vss 8f
-cw_ib_pair ib_pair vss 10f
-cw_psource psource vss 20f
-cw_nsource nsource vss 10f
-cw_mirror mirror vss 10f
-cw_switch_gate switch_gate vss 4f
-cw_switch_diode switch_diode vss 2f
 .ends input_pairs
