@@ -1,6 +1,4 @@
 set out build/layout/input_pairs.gds
-file mkdir [file dirname $out]
-load input_pairs
 
 # pitches and clearances (um)
 set sd 0.29
@@ -79,6 +77,19 @@ proc row {kind ytop width islands gate_nets diffusion_nets x_right tap_net} {
     foreach island $islands {
         lassign $island device length gates diffs
         set n [llength $gates]
+        if {[llength $diffs] != $n + 1} {
+            error "$n gates need [expr {$n + 1}] diffusions, not [llength $diffs]"
+        }
+        foreach net $gates {
+            if {![dict exists $gate_y $net]} {
+                error "no gate bus for $net"
+            }
+        }
+        foreach net $diffs {
+            if {![dict exists $sd_y $net]} {
+                error "no diffusion bus for $net"
+            }
+        }
         set x_end [expr {$x + $n * $length + ($n + 1) * $sd}]
         rect $diffusion $x $y1 $x_end [expr {$y1 + $width}]
         for {set k 0} {$k <= $n} {incr k} {
@@ -157,107 +168,116 @@ proc paired {units source} {
     return [list $gates $diffs]
 }
 
-# rows, top to bottom, flush right against the channel
-set y 0.0
-set mirror_diffs [concat [repeat 13 {mirror vss}] [repeat 10 {nsource vss}] nsource]
-set mirror_row [list [list nfet 1.0 [repeat 46 mirror] $mirror_diffs] \
-    [list nfetlvt 2.0 {switch_diode switch_diode} {vss switch_diode vss}]]
-set x_right [expr {5.0 + [span $mirror_row]}]
+# a failed step must stop make, and Magic alone would exit 0
+if {[catch {
+    file mkdir [file dirname $out]
+    load input_pairs
 
-# tails and switch level copy
-set tail_diffs [concat ib_pair [repeat 13 {vdd psource}] vdd switch_gate]
-set y [row p $y 8.0 [list [list pfetlvt 1.0 [repeat 28 ib_pair] $tail_diffs]] \
-    {ib_pair} {vdd psource ib_pair switch_gate} $x_right vdd]
+    # rows, top to bottom, flush right against the channel
+    set y 0.0
+    set mirror_diffs [concat [repeat 13 {mirror vss}] [repeat 10 {nsource vss}] nsource]
+    set mirror_row [list [list nfet 1.0 [repeat 46 mirror] $mirror_diffs] \
+        [list nfetlvt 2.0 {switch_diode switch_diode} {vss switch_diode vss}]]
+    # the kit draws the resistor at the origin, so the rows keep clear of it
+    set x_right [expr {5.0 + [span $mirror_row]}]
 
-# p pair and current switch, ABCCBA, dummies at both ends
-set a {inp bot_p}
-set b {inn bot_m}
-set c {switch_gate mirror}
-lassign [paired [repeat 5 [list $a $b $c $c $b $a]] psource] gates diffs
-set dummy_p [list pfetlvt 0.5 {vdd vdd} {vdd vdd vdd}]
-set y [row p [expr {$y - 0.5}] 10.5 [list $dummy_p [list pfetlvt 0.5 $gates $diffs] $dummy_p] \
-    {switch_gate inp inn vdd} {psource bot_p bot_m mirror vdd} $x_right vdd]
+    # tails and switch level copy
+    set tail_diffs [concat ib_pair [repeat 13 {vdd psource}] vdd switch_gate]
+    set y [row p $y 8.0 [list [list pfetlvt 1.0 [repeat 28 ib_pair] $tail_diffs]] \
+        {ib_pair} {vdd psource ib_pair switch_gate} $x_right vdd]
 
-# n pair, ABBA twice, dummies at both ends, guard ring
-set a {inp top_p}
-set b {inn top_m}
-lassign [paired [repeat 2 [list $a $b $b $a]] nsource] gates diffs
-set dummy_n [list nfetlvt 0.5 {vss vss} {vss vss vss}]
-set y [row n [expr {$y - 0.5}] 7.5 [list $dummy_n [list nfetlvt 0.5 $gates $diffs] $dummy_n] \
-    {vss inp inn} {nsource top_p top_m vss} $x_right vss]
+    # p pair and current switch, ABCCBA, dummies at both ends
+    set a {inp bot_p}
+    set b {inn bot_m}
+    set c {switch_gate mirror}
+    lassign [paired [repeat 5 [list $a $b $c $c $b $a]] psource] gates diffs
+    set dummy_p [list pfetlvt 0.5 {vdd vdd} {vdd vdd vdd}]
+    set y [row p [expr {$y - 0.5}] 10.5 [list $dummy_p [list pfetlvt 0.5 $gates $diffs] $dummy_p] \
+        {switch_gate inp inn vdd} {psource bot_p bot_m mirror vdd} $x_right vdd]
 
-# tail mirror and switch diode
-set y [row n [expr {$y - 0.5}] 4.0 $mirror_row {mirror switch_diode} {vss mirror nsource switch_diode} $x_right vss]
-set y_bottom $y
+    # n pair, ABBA twice, dummies at both ends, guard ring
+    set a {inp top_p}
+    set b {inn top_m}
+    lassign [paired [repeat 2 [list $a $b $b $a]] nsource] gates diffs
+    set dummy_n [list nfetlvt 0.5 {vss vss} {vss vss vss}]
+    set y [row n [expr {$y - 0.5}] 7.5 [list $dummy_n [list nfetlvt 0.5 $gates $diffs] $dummy_n] \
+        {vss inp inn} {nsource top_p top_m vss} $x_right vss]
 
-# vertical tracks joining the buses of each net
-set x_channel 0.0
-foreach bus $buses {
-    set x_channel [expr {max($x_channel, [lindex $bus 2])}]
-}
-set track_x {}
-set x [expr {$x_channel + 1.0}]
-foreach net {vdd psource ib_pair inp inn mirror nsource vss switch_gate switch_diode} {
-    dict set track_x $net $x
-    set x [expr {$x + $track_pitch}]
-}
-set x_resistor [expr {$x + 1.0}]
+    # tail mirror and switch diode
+    set y [row n [expr {$y - 0.5}] 4.0 $mirror_row {mirror switch_diode} {vss mirror nsource switch_diode} $x_right vss]
+    set y_bottom $y
 
-set reach {}
-foreach bus $buses {
-    lassign $bus net x1 x2 y
-    if {[dict exists $track_x $net]} {
-        set xt [dict get $track_x $net]
-        set x2 [expr {$xt + 0.3}]
-        via2 $xt [expr {$y + $bus_width / 2.0}]
-        dict lappend reach $net $y [expr {$y + $bus_width}]
+    # vertical tracks joining the buses of each net
+    set x_channel 0.0
+    foreach bus $buses {
+        set x_channel [expr {max($x_channel, [lindex $bus 2])}]
     }
-    rect m2 $x1 $y $x2 [expr {$y + $bus_width}]
-}
+    set track_x {}
+    set x [expr {$x_channel + 1.0}]
+    foreach net {vdd psource ib_pair inp inn mirror nsource vss switch_gate switch_diode} {
+        dict set track_x $net $x
+        set x [expr {$x + $track_pitch}]
+    }
+    set x_resistor [expr {$x + 1.0}]
 
-# switch level resistor, upright beside the channel, its lower end level with the
-# switch_diode bus. The kit draws it about the origin, which the rows leave clear.
-set y_centre [expr {$y_bottom + 0.3 + $bus_width / 2.0 + 31.0}]
-box 0um 0um 0um 0um
-set parameters [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-dict set parameters l 60
-dict set parameters guard 0
-sky130::sky130_fd_pr__res_high_po_0p35_draw $parameters
-box -1um -33um 1um 33um
-select area
-move [format %.3fum $x_resistor] [format %.3fum $y_centre]
-select clear
-foreach {net yc} [list switch_gate [expr {$y_centre + 31.0}] switch_diode [expr {$y_centre - 31.0}]] {
-    set xt [dict get $track_x $net]
-    rect m1 [expr {$x_resistor - 0.2}] [expr {$yc - 0.2}] [expr {$x_resistor + 0.2}] [expr {$yc + 0.2}]
-    via1 $x_resistor $yc
-    rect m2 [expr {$xt - 0.3}] [expr {$yc - 0.25}] [expr {$x_resistor + 0.2}] [expr {$yc + 0.25}]
-    via2 $xt $yc
-    dict lappend reach $net [expr {$yc - 0.25}] [expr {$yc + 0.25}]
-}
+    set reach {}
+    foreach bus $buses {
+        lassign $bus net x1 x2 y
+        if {[dict exists $track_x $net]} {
+            set xt [dict get $track_x $net]
+            set x2 [expr {$xt + 0.3}]
+            via2 $xt [expr {$y + $bus_width / 2.0}]
+            dict lappend reach $net $y [expr {$y + $bus_width}]
+        }
+        rect m2 $x1 $y $x2 [expr {$y + $bus_width}]
+    }
 
-dict for {net ys} $reach {
-    set xt [dict get $track_x $net]
-    rect m3 [expr {$xt - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$xt + 0.2}] [tcl::mathfunc::max {*}$ys]
-}
+    # switch level resistor, upright beside the channel with its lower end on the switch_diode bus
+    set y_centre [expr {$y_bottom + 0.3 + $bus_width / 2.0 + 31.0}]
+    box 0um 0um 0um 0um
+    set parameters [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set parameters l 60
+    dict set parameters guard 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw $parameters
+    box -1um -33um 1um 33um
+    select area
+    move [format %.3fum $x_resistor] [format %.3fum $y_centre]
+    select clear
+    foreach {net yc} [list switch_gate [expr {$y_centre + 31.0}] switch_diode [expr {$y_centre - 31.0}]] {
+        set xt [dict get $track_x $net]
+        rect m1 [expr {$x_resistor - 0.2}] [expr {$yc - 0.2}] [expr {$x_resistor + 0.2}] [expr {$yc + 0.2}]
+        via1 $x_resistor $yc
+        rect m2 [expr {$xt - 0.3}] [expr {$yc - 0.25}] [expr {$x_resistor + 0.2}] [expr {$yc + 0.25}]
+        via2 $xt $yc
+        dict lappend reach $net [expr {$yc - 0.25}] [expr {$yc + 0.25}]
+    }
 
-# ports
-set index 0
-foreach net {vdd vss inp inn ib_pair} {
-    set xt [dict get $track_x $net]
-    set yc [lindex [dict get $reach $net] 0]
-    box [format %.3fum [expr {$xt - 0.2}]] [format %.3fum $yc] [format %.3fum [expr {$xt + 0.2}]] [format %.3fum [expr {$yc + 0.5}]]
-    label $net c metal3
-    port make [incr index]
-}
-foreach bus $buses {
-    lassign $bus net x1 x2 y
-    if {$net in {top_p top_m bot_p bot_m}} {
-        box [format %.3fum $x1] [format %.3fum $y] [format %.3fum [expr {$x1 + 0.5}]] [format %.3fum [expr {$y + 0.5}]]
-        label $net c metal2
+    dict for {net ys} $reach {
+        set xt [dict get $track_x $net]
+        rect m3 [expr {$xt - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$xt + 0.2}] [tcl::mathfunc::max {*}$ys]
+    }
+
+    # ports
+    set index 0
+    foreach net {vdd vss inp inn ib_pair} {
+        set xt [dict get $track_x $net]
+        set yc [lindex [dict get $reach $net] 0]
+        box [format %.3fum [expr {$xt - 0.2}]] [format %.3fum $yc] [format %.3fum [expr {$xt + 0.2}]] [format %.3fum [expr {$yc + 0.5}]]
+        label $net c metal3
         port make [incr index]
     }
-}
+    foreach bus $buses {
+        lassign $bus net x1 x2 y
+        if {$net in {top_p top_m bot_p bot_m}} {
+            box [format %.3fum $x1] [format %.3fum $y] [format %.3fum [expr {$x1 + 0.5}]] [format %.3fum [expr {$y + 0.5}]]
+            label $net c metal2
+            port make [incr index]
+        }
+    }
 
-gds write $out
+    gds write $out
+} message]} {
+    puts stderr "input_pairs: $message"
+    exit 1
+}
 quit -noprompt
