@@ -23,10 +23,13 @@ $(BUILD)/cal_search_cosim.so: $(RTL)/cal_search_cosim.sv $(RTL)/cal_search.sv
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-# each script writes its own build/layout/CELL.gds
+# each script writes its own build/layout/CELL.gds. Magic exits 0 even when
+# the script stops on an error, so the GDS itself is the proof of a good run.
 $(BUILD)/layout/%.gds: layout/%.tcl
 	mkdir -p $(BUILD)/layout
+	rm -f $@
 	$(MAGIC) $< </dev/null
+	test -s $@
 
 netlists:
 	tclsh tools/trim_dac.tcl
