@@ -74,23 +74,4 @@ xrmp gp mp vss sky130_fd_pr__res_high_po w=1.41 l=1
 * same as xrmp
 xrmn gn mn vss sky130_fd_pr__res_high_po w=1.41 l=1
 
-* wire loads
-cw_float_top float_top vss 10f
-cw_float_bot float_bot vss 10f
-cw_gp gp vss 12f
-cw_gn gn vss 12f
-cw_mp mp vss 6f
-cw_mn mn vss 6f
-cw_stack_p stack_p vss 3f
-cw_stack_n stack_n vss 3f
-cw_ab_gate_p ab_gate_p vss 10f
-cw_ab_gate_n ab_gate_n vss 10f
-cw_cascode_p cascode_p vss 10f
-cw_cascode_n cascode_n vss 10f
-cw_top_p top_p vss 8f
-cw_top_m top_m vss 8f
-cw_bot_p bot_p vss 8f
-cw_bot_m bot_m vss 8f
-cw_ib_sump ib_sump vss 10f
-cw_ib_sumn ib_sumn vss 6f
 .ends summing
