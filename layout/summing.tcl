@@ -1,7 +1,4 @@
-# summing stage of caeladr, drawn as rows of diffusion islands joined by metal2
-# straps under each row and metal3 spines across the rows
-
-# finger width and length (um) and fingers of each device or unit
+# finger width and length (um), fingers of each device or unit
 set top_w 14
 set top_l 3
 set top_fingers 6
@@ -36,20 +33,20 @@ set casbias_n_l 4.5
 set miller_w 1.41
 set miller_l 1
 
-# x of the metal3 spine of each net that several rows share
+# metal3 spines of the nets that several rows share (x in um)
 set spine_x [dict create \
     vdd -24 vss -24 ib_sump -22 top_m -20 top_p -18 cascode_p -16 \
     cascode_n -14 ab_gate_n -12 stack_p -10 stack_n -10 ab_gate_p -8 \
     float_top -4 gp -2 gn 0 float_bot 2 bot_m 4 bot_p 6]
 
-# diffusion, contact, gate, tap and tap contact of each device kind
+# diffusion, contact, gate, tap and tap contact of each kind
 set kinds [dict create \
     plvt {pdiff pdc pfetlvt nsd nsc} \
     nlvt {ndiff ndc nfetlvt psd psc} \
     n {ndiff ndc nfet psd psc}]
 
-# strap pitch and the gap between islands under one bar, both wide enough to
-# keep the coupling between the top nodes low
+# the straps and islands are spread beyond the minimum to keep the coupling
+# between top_p and top_m low
 set strap_pitch 0.8
 set island_gap 0.8
 set straps {}
@@ -78,9 +75,9 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# one diffusion island with its source and drain strips (nets in strips); a gate
-# listed in dummies is tied underneath to the rail strips on both of its sides.
-# returns the strips as {net x} pairs
+# diffusion island, one strip net for each source or drain, returns {net x} of
+# each strip. a dummy gate is tied below the diffusion to the rail strips beside
+# it, so that LVS finds source, drain and gate on one net and drops it
 proc island {kind x y w l strips dummies} {
     lassign [dict get $::kinds $kind] diff contact gate
     set pitch [expr {$l + 0.29}]
@@ -116,8 +113,7 @@ proc island {kind x y w l strips dummies} {
     return $placed
 }
 
-# poly bar over the gate tops from x1 to x2, contacted along its length, with
-# metal1 out to the riser at x; returns the top of that metal1
+# gate bar, contacted along its length
 proc bar {x1 x2 y riser} {
     set bottom [expr {$y + 0.2}]
     rect poly $x1 $bottom $x2 [expr {$bottom + 0.5}]
@@ -128,8 +124,7 @@ proc bar {x1 x2 y riser} {
     return [expr {$bottom + 0.365}]
 }
 
-# metal2 strap at y joining the verticals {net x top} of its net and reaching
-# the net's spine; each vertical's metal1 is run down to the strap
+# metal2 strap over the metal1 verticals {net x top} of its net, out to its spine
 proc strap {net y verticals} {
     set xs {}
     foreach vertical $verticals {
@@ -168,10 +163,10 @@ proc tap {kind x1 x2 y net} {
     strap $net [expr {$y + 0.205}] $verticals
 }
 
-# one row, centred on x = 0, from its bottom edge y: the straps (order lists
-# their nets, nearest the diffusion first), the islands, their gate bars and the
-# tap. an island is {kind w l gate strips dummies}; neighbours of the same kind,
-# size and gate share one bar. returns {top left right}
+# row centred on x = 0 from its bottom edge y, returns {top left right
+# diffusion}. order
+# lists the strap nets from the diffusion down. an island is {kind w l gate
+# strips dummies}, and neighbours of one kind, size and gate share a bar
 proc row {y rail order islands} {
     set spaced 0.25
     foreach island $islands {
@@ -179,7 +174,7 @@ proc row {y rail order islands} {
     }
     set diffusion [expr {$y + [llength $order] * $::strap_pitch + $spaced}]
 
-    # island positions from the left end, and where each bar ends
+    # island positions and bar ends
     set starts {}
     set ends {}
     set x 0
@@ -241,7 +236,7 @@ proc row {y rail order islands} {
 
     set tap_y [expr {$top + 0.9}]
     tap [lindex $islands 0 0] $left $right $tap_y $rail
-    return [list [expr {$tap_y + 0.41}] $left $right]
+    return [list [expr {$tap_y + 0.41}] $left $right $diffusion]
 }
 
 proc spine {net width} {
@@ -260,7 +255,7 @@ proc spine {net width} {
     return [list $y1 $y2]
 }
 
-# strips of a unit run: the outer net, then the inner and outer nets in turn
+# strips of a unit run
 proc alternate {fingers outer inner} {
     set strips [list $outer]
     for {set k 0} {$k < $fingers} {incr k} {
@@ -269,7 +264,7 @@ proc alternate {fingers outer inner} {
     return $strips
 }
 
-# a quad row: two half-devices sharing the rail, with a dummy gate at each end
+# half-devices of a quad, dummy gate at each end
 proc quad_row {kind w l gate fingers rail first second} {
     if {$fingers % 2} {
         error "quad_row: a half-device needs an even number of fingers"
@@ -279,8 +274,7 @@ proc quad_row {kind w l gate fingers rail first second} {
     return [list $kind $w $l $gate $strips [list 0 [expr {2 * $fingers + 1}]]]
 }
 
-# cascode row: units of a (source a_s, drain a_d) and b in the order ABBA,
-# repeated, with touching units of one device in one island
+# cascode units ABBA, repeated, touching units of one device in one island
 proc cascode_row {kind w l gate fingers repeats a_s a_d b_s b_d} {
     if {$fingers % 2} {
         error "cascode_row: a unit needs an even number of fingers"
@@ -304,8 +298,8 @@ proc cascode_row {kind w l gate fingers repeats a_s a_d b_s b_d} {
     return $islands
 }
 
-# high-resistance poly, drawn as the kit's generator draws it: the body is
-# 0.16 um shorter than l, and the two heads are contacted metal1 pads
+# the kit's generators draw at the origin whatever the box, so the resistor is
+# painted as its generator paints it, with the body 0.16 um shorter than l
 proc resistor {x y w l} {
     set half [expr {$w / 2.0}]
     set body [expr {($l - 0.16) / 2.0}]
@@ -321,19 +315,21 @@ proc resistor {x y w l} {
     }
 }
 
+# rows from the bottom
+proc place {rail order islands} {
+    global y left right diffusion
+    lassign [row $y $rail $order $islands] top row_left row_right diffusion
+    set y [expr {$top + 0.25}]
+    set left [expr {min($left, $row_left)}]
+    set right [expr {max($right, $row_right)}]
+}
+
 # magic carries on after an error in a batch script and exits with status 0,
 # so every step runs under catch
 if {[catch {
     set y 0
     set left 0
     set right 0
-    proc place {rail order islands} {
-        global y left right
-        lassign [row $y $rail $order $islands] top row_left row_right
-        set y [expr {$top + 0.25}]
-        set left [expr {min($left, $row_left)}]
-        set right [expr {max($right, $row_right)}]
-    }
 
     file delete -force build/layout/summing.gds
     file mkdir build/layout
@@ -356,29 +352,35 @@ if {[catch {
     place vss {gn float_bot bot_p bot_m cascode_n} \
         [cascode_row nlvt $casn_w $casn_l cascode_n $casn_fingers 2 bot_m float_bot bot_p gn]
 
-    # miller return resistors, their gp and gn ends joined by two straps
-    set centre [expr {$y + 0.8 + 2.58}]
-    set pitch 3.5
-    resistor [expr {-$pitch / 2.0}] $centre $miller_w $miller_l
-    resistor [expr {$pitch / 2.0}] $centre $miller_w $miller_l
-    strap gp [expr {$centre + 1.2}] [list [list gp [expr {-$pitch / 2.0}] [expr {$centre + 1.2}]]]
-    strap gn [expr {$centre + 1.8}] [list [list gn [expr {$pitch / 2.0}] [expr {$centre + 1.8}]]]
-    pin mp m1 [expr {-$pitch / 2.0 - 0.5}] [expr {$centre - 2.4}] [expr {-$pitch / 2.0 + 0.5}] [expr {$centre - 0.6}]
-    pin mn m1 [expr {$pitch / 2.0 - 0.5}] [expr {$centre - 2.4}] [expr {$pitch / 2.0 + 0.5}] [expr {$centre - 0.6}]
-    set y [expr {$centre + 2.58 + 0.8}]
+    # miller return resistors, gp and gn on the upper heads
+    set body [expr {($miller_l - 0.16) / 2.0}]
+    set centre [expr {$y + 0.8 + $body + 2.16}]
+    set xp -1.75
+    set xn 1.75
+    resistor $xp $centre $miller_w $miller_l
+    resistor $xn $centre $miller_w $miller_l
+    set yp [expr {$centre + $body + 0.8}]
+    set yn [expr {$centre + $body + 1.4}]
+    strap gp $yp [list [list gp $xp $yp]]
+    strap gn $yn [list [list gn $xn $yn]]
+    set low [expr {$centre - $body - 1.98}]
+    set high [expr {$centre - $body - 0.18}]
+    pin mp m1 [expr {$xp - 0.5}] $low [expr {$xp + 0.5}] $high
+    pin mn m1 [expr {$xn - 0.5}] $low [expr {$xn + 0.5}] $high
+    set y [expr {$centre + $body + 2.16 + 0.8}]
 
     # class-ab control, floating source and stack of the n side
     place vss {gp gn float_top float_bot stack_n ab_gate_n} [list \
         [list nlvt $abn_w $abn_l ab_gate_n {stack_n ab_gate_n} {}] \
         [list nlvt $abn_w $abn_l ab_gate_n [alternate $float_n_units float_top float_bot] {}] \
         [list nlvt $abn_w $abn_l ab_gate_n [alternate $ab_units gp gn] {}]]
-    set well_bottom $y
 
     # class-ab control, floating source and stack of the p side
     place vdd {gp gn float_top float_bot ab_gate_p stack_p} [list \
         [list plvt $abp_w $abp_l ab_gate_p {stack_p ab_gate_p} {}] \
         [list plvt $abp_w $abp_l ab_gate_p [alternate $float_p_units float_top float_bot] {}] \
         [list plvt $abp_w $abp_l ab_gate_p [alternate $ab_units gp gn] {}]]
+    set well_bottom [expr {$diffusion - 1.0}]
 
     # top cascodes
     place vdd {top_m gp cascode_p top_p float_top} \
@@ -397,7 +399,7 @@ if {[catch {
         [list plvt $stack_p_w $stack_p_l stack_p {vdd stack_p} {}]]
 
     # n-well over the p rows
-    rect nwell [expr {$left - 0.5}] [expr {$well_bottom + 2.5}] [expr {$right + 0.5}] [expr {$y + 0.1}]
+    rect nwell [expr {$left - 0.5}] $well_bottom [expr {$right + 0.5}] [expr {$y + 0.1}]
 
     # spines and port labels
     foreach net [dict keys $spine_x] {
