@@ -11,8 +11,9 @@ iib_sump ib_sump 0 2u
 iib_sumn vdd ib_sumn 2u
 
 * input pairs at 0.9 V
-* ideal sources stand for the pairs' drain currents at 0.9 V and tt: the n pair
-* draws 22 uA from each top node, the p pair adds 0.2 uA to each bottom node
+* ideal sources stand for the pairs' drain currents at 0.9 V and tt, with 22 uA
+* drawn by the n pair from each top node and 0.2 uA added by the p pair to each
+* bottom node
 inp_top top_p 0 22u
 inm_top top_m 0 22u
 ipp_bot vdd bot_p 0.2u
@@ -28,7 +29,7 @@ gloop_p top_p 0 ref held 0.5m
 gloop_m top_m 0 held ref 0.5m
 
 * differential signal current
-* 1 A leaves top_p and 1 A enters top_m in all, so v(gp) is the transresistance in ohms
+* half of 1 A leaves top_p and half enters top_m, so v(gp) reads the transresistance in ohms
 isig_p top_p 0 dc 0 ac 0.5
 isig_m 0 top_m dc 0 ac 0.5
 
@@ -45,8 +46,6 @@ xrload out mid 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 
 .control
 save v(gp) v(gn) v(out)
-op
-print v(gp) v(gn) v(out)
 ac lin 1 1 1
 let rt_mohm = mag(v(gp)) / 1e6
 let rt_gn_mohm = mag(v(gn)) / 1e6

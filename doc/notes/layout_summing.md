@@ -34,7 +34,7 @@ The straps are 0.3 um wide on a 0.8 um pitch, and islands under one bar are 0.8 
 
 ## Own row
 
-benches/summing_gain.sp loads the block with ip/output_stage.spice in drive mode and with the converter load of the other benches (5 pF of cap_mim_m3_1 and 10 kOhm of res_high_po to vdd/2). Ideal sources stand for the bias block (2 uA on ib_sump and ib_sumn) and for the input pairs' drain currents at 0.9 V and tt (22 uA drawn from each top node, 0.2 uA into each bottom node). An ideal transconductor of 0.5 mS holds out at 0.9 V through a low-pass near 1e-10 Hz, so the loop is open at 1 Hz, where an AC current of 1 A in all leaves top_p and enters top_m. The bench prints the transresistance to gp (rt_mohm) and to gn (rt_gn_mohm) and the output stage's gain from gp to out (output_gain).
+benches/summing_gain.sp loads the block with ip/output_stage.spice in drive mode and with the converter load of the other benches (5 pF of cap_mim_m3_1 and 10 kOhm of res_high_po to vdd/2). Ideal sources stand for the bias block (2 uA on ib_sump and ib_sumn) and for the input pairs' drain currents at 0.9 V and tt (22 uA drawn from each top node, 0.2 uA into each bottom node). An ideal transconductor of 0.5 mS holds out at 0.9 V through a low-pass near 1e-10 Hz, so the loop is open at 1 Hz, where a differential AC current of 1 A is applied, half leaving top_p and half entering top_m. The bench prints the transresistance to gp (rt_mohm) and to gn (rt_gn_mohm) and the output stage's gain from gp to out (output_gain).
 
 The open-loop gain budget at mid-range is 80 dB. Divided by the input transconductance at 0.9 V (0.5 mS at tt) and by the output stage's gain of 14.8 with the load at tt, it gives the row's limit of 1.35 Mohm.
 
@@ -86,4 +86,4 @@ Most of the extracted capacitance lies between a drain or source strip and the n
 
 **Phase margin at ff_hot below 55 deg before the layout (not fixed).** The schematic as committed, with its wire loads, gives 53.1 deg worst at ff_hot (near 1.4 V input). It gave 60.6 deg there before the top cascodes were doubled to W 160 um and the bottom mirror and cascode bias were resized for the p-pair region, and with only the cascodes back at W 80 um it gives 57.6 deg. With every extracted wiring capacitor removed, the drawn devices alone give 54.9 deg at 1.4 V, so no wiring can bring ff_hot to 55 deg. Of the 2.2 deg that the wiring costs there, the couplings of the top nodes account for 1.3 deg, those of float_top and float_bot for 0.9 deg, and those of gp and gn for 0.3 deg. A fix has to come from the sizes or the compensation.
 
-**Top cascode in triode at ff_hot (not fixed).** At ff_hot gp sits 0.51 V below vdd, which is all the output pfet needs at 105 C, while top_p sits 0.46 V below vdd. The cascode xmp4 then has a drain-source voltage of 0.04 V, the transresistance falls to 0.51 Mohm, and the row is missed at ff_hot. The whole amplifier shows the same loss: on the schematic the loop bench's loop gain at 10 Hz and 0.9 V is 87 dB at tt, 88 dB at ss_cold and 64 dB at ff_hot. Raising gp at ff_hot (a longer or narrower output pfet) or lowering cascode_p there would restore the headroom. Both lie outside the layout, since the sizes of ip/summing.spice stay as they are.
+**Top cascode in triode at ff_hot (not fixed).** At ff_hot gp sits 0.51 V below vdd, which is all the output pfet needs at 105 C, while top_p sits 0.46 V below vdd. The cascode xmp4 then has a drain-source voltage of 0.04 V, the transresistance falls to 0.51 Mohm, and the row is missed at ff_hot. The whole amplifier shows the same loss. On the schematic the loop bench's loop gain at 10 Hz and 0.9 V is 87 dB at tt, 88 dB at ss_cold and 64 dB at ff_hot. Raising gp at ff_hot (a longer or narrower output pfet) or lowering cascode_p there would restore the headroom. Both are sizing changes, which the layout leaves to the schematic.
