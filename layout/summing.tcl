@@ -2,7 +2,7 @@
 set top_w 14
 set top_l 3
 set top_fingers 6
-set casp_w 10
+set casp_w 5
 set casp_l 1
 set casp_fingers 2
 set mirror_w 6
@@ -31,7 +31,7 @@ set casbias_p_l 2
 set casbias_n_w 0.42
 set casbias_n_l 4.5
 set miller_w 1.41
-set miller_l 1
+set miller_l 2
 
 # metal3 spines of the nets that several rows share (x in um)
 set spine_x [dict create \
