@@ -61,21 +61,6 @@ lappend lines "" "* rounding unit, into bot_m while cal is high" [unit xunit_rou
     [switch xsteer_round_m bot_m calb src_round [dict get $switch_w 0]] \
     [switch xsteer_round_dump vss cal src_round [dict get $switch_w 0]]
 
-set loads {ib_dac 20f ref 4f bot_p 15f bot_m 15f src6 10f src5 8f src4 6f src3 4f
-    src2 3f src1 2f src0 2f src_round 2f}
-foreach line $lines {
-    if {[regexp {^\S+ (x\S+_mid) } $line -> node]} {
-        lappend loads $node 1f
-    }
-}
-for {set bit 6} {$bit >= 0} {incr bit -1} {
-    lappend loads b$bit 4f b${bit}b 4f
-}
-lappend loads cal 4f calb 4f
-lappend lines "" "* wire loads"
-foreach {node load} $loads {
-    lappend lines "cw_$node $node vss $load"
-}
 lappend lines ".ends"
 
 set output [expr {$argc > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] .. ip trim_dac.spice]}]

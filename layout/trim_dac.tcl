@@ -1,0 +1,253 @@
+set pitch 1.3
+set unit_l 20.0
+set switch_l 0.5
+set top_bus {src6 src5 src4 src3 src2 src1 src0 src_round ref}
+set bottom_bus {bot_p bot_m vss ib_dac}
+
+# name, width, source, drain, gate
+set switches {
+    {xreplica 2.1 ref ib_dac vss}
+    {xsteer_round_dump 0.42 src_round vss cal}
+    {xsteer_round_m 0.42 src_round bot_m calb}
+    {xsteer0_p 0.42 src0 bot_p b0b} {xsteer0_m 0.42 src0 bot_m b0}
+    {xsteer1_p 0.42 src1 bot_p b1b} {xsteer1_m 0.42 src1 bot_m b1}
+    {xsteer2_p 0.42 src2 bot_p b2b} {xsteer2_m 0.42 src2 bot_m b2}
+    {xsteer3_p 0.84 src3 bot_p b3b} {xsteer3_m 0.84 src3 bot_m b3}
+    {xsteer4_p 1.68 src4 bot_p b4b} {xsteer4_m 1.68 src4 bot_m b4}
+    {xsteer5_p 3.36 src5 bot_p b5b} {xsteer5_m 3.36 src5 bot_m b5}
+    {xsteer6_p 6.72 src6 bot_p b6b} {xsteer6_m 6.72 src6 bot_m b6}
+}
+
+proc um {value} {
+    format %.3fum $value
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc name_net {name layer x1 y1 x2 y2 {port 0}} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    if {$port} {
+        port make
+    }
+}
+
+# bus lines on metal2, first line on top
+proc line_bottom {bus net top} {
+    set index [lsearch -exact $bus $net]
+    if {$index < 0} {
+        error "trim_dac: no bus line for $net"
+    }
+    expr {$top - 0.7 * $index - 0.3}
+}
+
+proc via {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y + 0.02}] [expr {$x + 0.13}] [expr {$y + 0.28}]
+}
+
+# column order from the centre outwards, the same on both sides except at the
+# centre, where bit 0 and the rounding unit share the middle pair
+proc half {side} {
+    set order [list [expr {$side eq "left" ? "src0" : "src_round"}]]
+    for {set i 0} {$i < 10} {incr i} {
+        lappend order ref
+    }
+    for {set position 1} {$position < 64} {incr position} {
+        set bit 6
+        for {set rest $position} {$rest % 2 == 0} {set rest [expr {$rest / 2}]} {
+            incr bit -1
+        }
+        lappend order src$bit
+    }
+    return $order
+}
+
+set columns [concat {vdd vdd} [lreverse [half left]] [half right] {vdd vdd}]
+set count [llength $columns]
+
+# left edge of a column. The dummies at each end stand 0.6 um further out,
+# which leaves room to cut the poly between them and the array.
+proc column_x {index} {
+    global pitch count
+    set x [expr {$index * $pitch}]
+    if {$index >= 2} {
+        set x [expr {$x + 0.6}]
+    }
+    if {$index >= $count - 2} {
+        set x [expr {$x + 0.6}]
+    }
+    return $x
+}
+
+set right [expr {[column_x [expr {$count - 1}]] + 1.0}]
+set lower [expr {0.55 + $unit_l}]
+set upper [expr {$lower + 2.2}]
+set top [expr {$upper + $unit_l}]
+
+# one unit: two devices in series under the plates, drain on the bus. The
+# middle node is two pieces of diffusion joined by li across the middle well
+# tap, because no diffusion may lie 15 um or more from a tap (LU.3).
+proc unit {x net} {
+    global lower upper top top_bus
+    rect pdiff $x 0 [expr {$x + 1.0}] [expr {$lower + 0.5}]
+    rect pdiff $x [expr {$upper - 0.5}] [expr {$x + 1.0}] [expr {$top + 0.55}]
+    rect pdc [expr {$x + 0.2}] 0.13 [expr {$x + 0.8}] 0.42
+    rect pdc [expr {$x + 0.415}] [expr {$lower + 0.165}] [expr {$x + 0.585}] [expr {$lower + 0.335}]
+    rect pdc [expr {$x + 0.415}] [expr {$upper - 0.335}] [expr {$x + 0.585}] [expr {$upper - 0.165}]
+    rect pdc [expr {$x + 0.2}] [expr {$top + 0.13}] [expr {$x + 0.8}] [expr {$top + 0.42}]
+    rect li [expr {$x + 0.2}] 0.05 [expr {$x + 0.8}] 0.5
+    rect li [expr {$x + 0.415}] [expr {$lower + 0.085}] [expr {$x + 0.585}] [expr {$upper - 0.085}]
+    rect mcon [expr {$x + 0.415}] [expr {$top + 0.65}] [expr {$x + 0.585}] [expr {$top + 0.82}]
+    if {$net eq "vdd"} {
+        rect li [expr {$x + 0.415}] 0.05 [expr {$x + 0.585}] [expr {$top + 0.13}]
+        return
+    }
+    set bottom [line_bottom $top_bus $net -1.0]
+    rect mcon [expr {$x + 0.415}] 0.19 [expr {$x + 0.585}] 0.36
+    rect metal1 [expr {$x + 0.35}] [expr {$bottom - 0.02}] [expr {$x + 0.65}] 0.45
+    via [expr {$x + 0.5}] $bottom
+}
+
+# both plates of a dummy pair, gated off from vdd at the outer end. LVS drops
+# a device only when its gate, source and drain are all on one net.
+proc dummy_plates {x1 x2 contact} {
+    global lower upper top
+    rect poly $x1 0.55 $x2 $lower
+    rect poly $x1 $upper $x2 $top
+    foreach y [list [expr {0.55 + 1.0}] [expr {$top - 1.17}]] {
+        rect pc $contact $y [expr {$contact + 0.17}] [expr {$y + 0.17}]
+    }
+    rect li [expr {$contact - 0.08}] 1.55 [expr {$contact + 0.25}] [expr {$top + 0.5}]
+}
+
+# one switch: gate across a horizontal diffusion, source strap up to the top
+# bus, drain strap down to the bottom bus, gate strap down to the edge
+proc steer {x width source drain gate} {
+    global switch_l top_bus bottom_bus gate_low
+    set low -9.57
+    set high [expr {$low + $switch_l}]
+    set end [expr {$x + $width}]
+    rect pdiff $x [expr {$low - 0.47}] $end [expr {$high + 0.47}]
+    rect poly [expr {$x - 0.15}] $low [expr {$end + 0.55}] $high
+    foreach {y0 y1} [list [expr {$high + 0.15}] [expr {$high + 0.32}] [expr {$low - 0.32}] [expr {$low - 0.15}]] {
+        rect pdc [expr {$x + 0.125}] $y0 [expr {$end - 0.125}] $y1
+        rect li [expr {$x + 0.045}] $y0 [expr {$end - 0.045}] $y1
+        rect mcon [expr {$x + 0.125}] $y0 [expr {$x + 0.295}] $y1
+    }
+
+    set top [line_bottom $top_bus $source -1.0]
+    rect metal1 [expr {$x + 0.06}] [expr {$high + 0.09}] [expr {$x + 0.36}] [expr {$top + 0.32}]
+    via [expr {$x + 0.21}] $top
+    set bottom [line_bottom $bottom_bus $drain -11.8]
+    rect metal1 [expr {$x + 0.06}] [expr {$bottom - 0.02}] [expr {$x + 0.36}] [expr {$low - 0.09}]
+    via [expr {$x + 0.21}] $bottom
+
+    set contact [expr {$low + $switch_l / 2 - 0.085}]
+    rect pc [expr {$end + 0.3}] $contact [expr {$end + 0.47}] [expr {$contact + 0.17}]
+    rect li [expr {$end + 0.22}] $contact [expr {$end + 0.55}] [expr {$contact + 0.17}]
+    rect mcon [expr {$end + 0.3}] $contact [expr {$end + 0.47}] [expr {$contact + 0.17}]
+    if {$gate in $bottom_bus} {
+        set bottom [line_bottom $bottom_bus $gate -11.8]
+        rect metal1 [expr {$end + 0.235}] [expr {$bottom - 0.02}] [expr {$end + 0.535}] [expr {$contact + 0.23}]
+        via [expr {$end + 0.385}] $bottom
+    } else {
+        rect metal1 [expr {$end + 0.235}] $gate_low [expr {$end + 0.535}] [expr {$contact + 0.23}]
+        name_net $gate metal1 [expr {$end + 0.235}] $gate_low [expr {$end + 0.535}] [expr {$gate_low + 0.3}] 1
+    }
+}
+
+# n-well tap strip, joined to the vdd strap at the right edge
+proc tap {x1 x2 y} {
+    global right
+    rect nsd $x1 $y $x2 [expr {$y + 0.6}]
+    rect nsc [expr {$x1 + 0.2}] [expr {$y + 0.215}] [expr {$x2 - 0.2}] [expr {$y + 0.385}]
+    rect li [expr {$x1 + 0.12}] [expr {$y + 0.215}] [expr {$right + 0.8}] [expr {$y + 0.385}]
+    rect mcon [expr {$right + 0.565}] [expr {$y + 0.215}] [expr {$right + 0.735}] [expr {$y + 0.385}]
+}
+
+load trim_dac
+drc off
+set gate_low -14.8
+
+# unit array
+rect nwell -1.6 -11.5 [expr {$right + 1.2}] [expr {$top + 1.95}]
+for {set i 0} {$i < $count} {incr i} {
+    unit [column_x $i] [lindex $columns $i]
+}
+set inner [expr {[column_x 2] - 0.49}]
+set outer [expr {[column_x [expr {$count - 3}]] + 1.49}]
+rect poly $inner 0.55 $outer $lower
+rect poly $inner $upper $outer $top
+dummy_plates -0.6 [expr {[column_x 1] + 1.15}] -0.45
+dummy_plates [expr {[column_x [expr {$count - 2}]] - 0.15}] [expr {$right + 0.6}] [expr {$right + 0.28}]
+
+# middle well tap, contacted between the columns
+rect nsd -0.5 [expr {$lower + 0.8}] [expr {$right + 0.5}] [expr {$lower + 1.4}]
+for {set i 1} {$i < $count} {incr i} {
+    if {$i == 2 || $i == $count - 2} {
+        continue
+    }
+    set x [expr {[column_x $i] - 0.15}]
+    rect nsc [expr {$x - 0.085}] [expr {$lower + 1.015}] [expr {$x + 0.085}] [expr {$lower + 1.185}]
+    rect li [expr {$x - 0.085}] [expr {$lower + 0.915}] [expr {$x + 0.085}] [expr {$lower + 1.285}]
+    rect mcon [expr {$x - 0.085}] [expr {$lower + 1.015}] [expr {$x + 0.085}] [expr {$lower + 1.185}]
+}
+rect metal1 -0.5 [expr {$lower + 0.955}] [expr {$right + 0.8}] [expr {$lower + 1.245}]
+
+# source rail and its well tap
+rect nsd 0 [expr {$top + 0.95}] $right [expr {$top + 1.55}]
+rect nsc 0.2 [expr {$top + 1.165}] [expr {$right - 0.2}] [expr {$top + 1.335}]
+rect li -0.6 [expr {$top + 0.13}] [expr {$right + 0.6}] [expr {$top + 1.335}]
+rect metal1 -1.2 [expr {$top + 0.55}] [expr {$right + 0.8}] [expr {$top + 1.45}]
+name_net vdd metal1 -1.2 [expr {$top + 0.55}] [expr {$right + 0.8}] [expr {$top + 1.45}] 1
+
+# gate contacts of both plates, in the cut beside the left dummies, strapped
+# down to ib_dac
+set x [expr {$inner + 0.05}]
+set plate_b [expr {0.55 + $unit_l / 2 - 0.085}]
+set plate_a [expr {$upper + $unit_l / 2 - 0.085}]
+set bottom [line_bottom $bottom_bus ib_dac -11.8]
+rect pc $x $plate_b [expr {$x + 0.17}] [expr {$plate_b + 0.17}]
+rect pc $x $plate_a [expr {$x + 0.17}] [expr {$plate_a + 0.17}]
+rect li $x [expr {$plate_b - 0.08}] [expr {$x + 0.17}] [expr {$plate_a + 0.25}]
+rect mcon $x $plate_b [expr {$x + 0.17}] [expr {$plate_b + 0.17}]
+rect metal1 [expr {$x - 0.065}] [expr {$bottom - 0.02}] [expr {$x + 0.235}] [expr {$plate_b + 0.23}]
+via [expr {$x + 0.085}] $bottom
+
+# drain bus
+foreach net $top_bus {
+    set y [line_bottom $top_bus $net -1.0]
+    rect metal2 0.3 $y [expr {$right - 0.3}] [expr {$y + 0.3}]
+    name_net $net metal2 0.3 $y [expr {$right - 0.3}] [expr {$y + 0.3}]
+}
+
+# switch row, each source strap between two drain straps of the array
+set slots 0
+foreach device $switches {
+    incr slots [expr {int(ceil(([lindex $device 1] + 1.0) / $pitch))}]
+}
+set slot [expr {($count - $slots) / 2}]
+set first [expr {[column_x $slot] + 0.94}]
+foreach device $switches {
+    lassign $device name width source drain gate
+    steer [expr {[column_x $slot] + 0.94}] $width $source $drain $gate
+    incr slot [expr {int(ceil(($width + 1.0) / $pitch))}]
+}
+set last [expr {[column_x $slot] + 1.0}]
+tap -0.5 [expr {$right + 0.5}] -8.1
+tap [expr {$first - 0.5}] $last -11.14
+rect metal1 [expr {$right + 0.5}] -10.985 [expr {$right + 0.8}] [expr {$top + 1.45}]
+
+# output bus
+foreach net $bottom_bus {
+    set y [line_bottom $bottom_bus $net -11.8]
+    rect metal2 -1.2 $y $last [expr {$y + 0.3}]
+    name_net $net metal2 -1.2 $y $last [expr {$y + 0.3}] 1
+}
+
+file mkdir build/layout
+gds write build/layout/trim_dac.gds
+quit -noprompt
