@@ -274,6 +274,71 @@ test loop-extra-level {a record past the last level fails} -body {
     post loop_post.tcl $dir 1.62
 } -returnCodes error -match glob -result {*more levels*}
 
+# dac carry
+
+# the deck's table for a DAC whose bits carry the given numbers of unit
+# currents, bit 0 first, with the rounding unit in bot_m
+proc dac_rows {weights {codes {0 127 63 64 31 32 95 96 15 16 47 48 79 80 111 112}}} {
+    set unit 50e-9
+    set rows {}
+    foreach code $codes {
+        set bot_p 0.0
+        set bot_m $unit
+        for {set bit 0} {$bit < 7} {incr bit} {
+            set current [expr {[lindex $weights $bit] * $unit}]
+            if {($code >> $bit) & 1} {
+                set bot_p [expr {$bot_p + $current}]
+            } else {
+                set bot_m [expr {$bot_m + $current}]
+            }
+        }
+        lappend rows [list $code $bot_p $bot_m]
+    }
+    return $rows
+}
+
+proc dac_figures {name weights} {
+    set dir [makeDirectory $name]
+    write_table $dir dac_carry.txt {code bot_p bot_m} [dac_rows $weights]
+    post dac_carry_post.tcl $dir 1.8
+}
+
+test dac-carry-wide {a wide bit 6 gives a positive gap at 63 to 64, in nominal steps} -body {
+    set figures [dac_figures dac_wide {1 2 4 8 16 32 64.2}]
+    list [near [dict get $figures gap_lsb] 0.198113 1e-5] [near [dict get $figures main_gap_lsb] 0.198113 1e-5] \
+        [near [dict get $figures step_na] 100.157 1e-3]
+} -result {1 1 1}
+
+test dac-carry-narrow {a narrow bit 6 gives a negative main gap and a positive widest gap} -body {
+    set figures [dac_figures dac_narrow {1 2 4 8 16 32 63.8}]
+    list [near [dict get $figures gap_lsb] 0.198738 1e-5] [near [dict get $figures main_gap_lsb] -0.198738 1e-5]
+} -result {1 1}
+
+test dac-carry-worst {the widest gap is found at either carry} -body {
+    set first [dac_figures dac_worst_main {1 2 4 8 16.1 32 64.3}]
+    set second [dac_figures dac_worst_other {1 2 4 8 16.3 32 64.1}]
+    list [near [dict get $first gap_lsb] 0.196232 1e-5] [near [dict get $second gap_lsb] 0.302198 1e-5] \
+        [near [dict get $second main_gap_lsb] -0.202512 1e-5]
+} -result {1 1 1}
+
+test dac-carry-missing-code {a table without one of the deck's codes fails} -body {
+    set dir [makeDirectory dac_missing_code]
+    write_table $dir dac_carry.txt {code bot_p bot_m} [dac_rows {1 2 4 8 16 32 64} {0 127 63 31 32 95 96 15 16 47 48 79 80 111 112}]
+    post dac_carry_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*deck gives*}
+
+test dac-carry-garbled {a garbled current fails} -body {
+    set dir [makeDirectory dac_garbled]
+    set rows [dac_rows {1 2 4 8 16 32 64}]
+    lset rows 3 1 x
+    write_table $dir dac_carry.txt {code bot_p bot_m} $rows
+    post dac_carry_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*not a number*}
+
+test dac-carry-missing {a missing table fails} -body {
+    post dac_carry_post.tcl [makeDirectory dac_empty] 1.8
+} -returnCodes error -match glob -result {*no table*}
+
 # command benches
 
 test command-outside-signoff {a command bench run without signoff's settings fails} -body {
