@@ -39,7 +39,7 @@ proc name_net {name layer x1 y1 x2 y2 {port 0}} {
 proc line_bottom {bus net top} {
     set index [lsearch -exact $bus $net]
     if {$index < 0} {
-        error "trim_dac: no bus line for $net"
+        error "no bus line for $net"
     }
     expr {$top - 0.7 * $index - 0.3}
 }
@@ -168,86 +168,97 @@ proc tap {x1 x2 y} {
     rect mcon [expr {$right + 0.565}] [expr {$y + 0.215}] [expr {$right + 0.735}] [expr {$y + 0.385}]
 }
 
-load trim_dac
-drc off
-set gate_low -14.8
+# magic reports an error in a script and still exits with 0, so the drawing
+# runs under catch and a failure leaves with exit status 1
+file delete build/layout/trim_dac.gds
+if {[catch {
+    load trim_dac
+    drc off
+    set gate_low -14.8
 
-# unit array
-rect nwell -1.6 -11.5 [expr {$right + 1.2}] [expr {$top + 1.95}]
-for {set i 0} {$i < $count} {incr i} {
-    unit [column_x $i] [lindex $columns $i]
-}
-set inner [expr {[column_x 2] - 0.49}]
-set outer [expr {[column_x [expr {$count - 3}]] + 1.49}]
-rect poly $inner 0.55 $outer $lower
-rect poly $inner $upper $outer $top
-dummy_plates -0.6 [expr {[column_x 1] + 1.15}] -0.45
-dummy_plates [expr {[column_x [expr {$count - 2}]] - 0.15}] [expr {$right + 0.6}] [expr {$right + 0.28}]
-
-# middle well tap, contacted between the columns
-rect nsd -0.5 [expr {$lower + 0.8}] [expr {$right + 0.5}] [expr {$lower + 1.4}]
-for {set i 1} {$i < $count} {incr i} {
-    if {$i == 2 || $i == $count - 2} {
-        continue
+    # unit array
+    rect nwell -1.6 -11.5 [expr {$right + 1.2}] [expr {$top + 1.95}]
+    for {set i 0} {$i < $count} {incr i} {
+        unit [column_x $i] [lindex $columns $i]
     }
-    set x [expr {[column_x $i] - 0.15}]
-    rect nsc [expr {$x - 0.085}] [expr {$lower + 1.015}] [expr {$x + 0.085}] [expr {$lower + 1.185}]
-    rect li [expr {$x - 0.085}] [expr {$lower + 0.915}] [expr {$x + 0.085}] [expr {$lower + 1.285}]
-    rect mcon [expr {$x - 0.085}] [expr {$lower + 1.015}] [expr {$x + 0.085}] [expr {$lower + 1.185}]
+    set inner [expr {[column_x 2] - 0.49}]
+    set outer [expr {[column_x [expr {$count - 3}]] + 1.49}]
+    rect poly $inner 0.55 $outer $lower
+    rect poly $inner $upper $outer $top
+    dummy_plates -0.6 [expr {[column_x 1] + 1.15}] -0.45
+    dummy_plates [expr {[column_x [expr {$count - 2}]] - 0.15}] [expr {$right + 0.6}] [expr {$right + 0.28}]
+
+    # middle well tap, contacted between the columns
+    rect nsd -0.5 [expr {$lower + 0.8}] [expr {$right + 0.5}] [expr {$lower + 1.4}]
+    for {set i 1} {$i < $count} {incr i} {
+        if {$i == 2 || $i == $count - 2} {
+            continue
+        }
+        set x [expr {[column_x $i] - 0.15}]
+        rect nsc [expr {$x - 0.085}] [expr {$lower + 1.015}] [expr {$x + 0.085}] [expr {$lower + 1.185}]
+        rect li [expr {$x - 0.085}] [expr {$lower + 0.915}] [expr {$x + 0.085}] [expr {$lower + 1.285}]
+        rect mcon [expr {$x - 0.085}] [expr {$lower + 1.015}] [expr {$x + 0.085}] [expr {$lower + 1.185}]
+    }
+    rect metal1 -0.5 [expr {$lower + 0.955}] [expr {$right + 0.8}] [expr {$lower + 1.245}]
+
+    # source rail and its well tap
+    rect nsd 0 [expr {$top + 0.95}] $right [expr {$top + 1.55}]
+    rect nsc 0.2 [expr {$top + 1.165}] [expr {$right - 0.2}] [expr {$top + 1.335}]
+    rect li -0.6 [expr {$top + 0.13}] [expr {$right + 0.6}] [expr {$top + 1.335}]
+    rect metal1 -1.2 [expr {$top + 0.55}] [expr {$right + 0.8}] [expr {$top + 1.45}]
+    name_net vdd metal1 -1.2 [expr {$top + 0.55}] [expr {$right + 0.8}] [expr {$top + 1.45}] 1
+
+    # gate contacts of both plates, in the cut beside the left dummies, strapped
+    # down to ib_dac
+    set x [expr {$inner + 0.05}]
+    set plate_b [expr {0.55 + $unit_l / 2 - 0.085}]
+    set plate_a [expr {$upper + $unit_l / 2 - 0.085}]
+    set bottom [line_bottom $bottom_bus ib_dac -11.8]
+    rect pc $x $plate_b [expr {$x + 0.17}] [expr {$plate_b + 0.17}]
+    rect pc $x $plate_a [expr {$x + 0.17}] [expr {$plate_a + 0.17}]
+    rect li $x [expr {$plate_b - 0.08}] [expr {$x + 0.17}] [expr {$plate_a + 0.25}]
+    rect mcon $x $plate_b [expr {$x + 0.17}] [expr {$plate_b + 0.17}]
+    rect metal1 [expr {$x - 0.065}] [expr {$bottom - 0.02}] [expr {$x + 0.235}] [expr {$plate_b + 0.23}]
+    via [expr {$x + 0.085}] $bottom
+
+    # drain bus
+    foreach net $top_bus {
+        set y [line_bottom $top_bus $net -1.0]
+        rect metal2 0.3 $y [expr {$right - 0.3}] [expr {$y + 0.3}]
+        name_net $net metal2 0.3 $y [expr {$right - 0.3}] [expr {$y + 0.3}]
+    }
+
+    # switch row, each source strap between two drain straps of the array
+    set slots 0
+    foreach device $switches {
+        incr slots [expr {int(ceil(([lindex $device 1] + 1.0) / $pitch))}]
+    }
+    set slot [expr {($count - $slots) / 2}]
+    set first [expr {[column_x $slot] + 0.94}]
+    foreach device $switches {
+        lassign $device name width source drain gate
+        steer [expr {[column_x $slot] + 0.94}] $width $source $drain $gate
+        incr slot [expr {int(ceil(($width + 1.0) / $pitch))}]
+    }
+    set last [expr {[column_x $slot] + 1.0}]
+    tap -0.5 [expr {$right + 0.5}] -8.1
+    tap [expr {$first - 0.5}] $last -11.14
+    rect metal1 [expr {$right + 0.5}] -10.985 [expr {$right + 0.8}] [expr {$top + 1.45}]
+
+    # output bus
+    foreach net $bottom_bus {
+        set y [line_bottom $bottom_bus $net -11.8]
+        rect metal2 -1.2 $y $last [expr {$y + 0.3}]
+        name_net $net metal2 -1.2 $y $last [expr {$y + 0.3}] 1
+    }
+
+    file mkdir build/layout
+    gds write build/layout/trim_dac.gds
+    if {![file exists build/layout/trim_dac.gds]} {
+        error "no GDS was written"
+    }
+} message]} {
+    puts stderr "trim_dac: $message"
+    exit 1
 }
-rect metal1 -0.5 [expr {$lower + 0.955}] [expr {$right + 0.8}] [expr {$lower + 1.245}]
-
-# source rail and its well tap
-rect nsd 0 [expr {$top + 0.95}] $right [expr {$top + 1.55}]
-rect nsc 0.2 [expr {$top + 1.165}] [expr {$right - 0.2}] [expr {$top + 1.335}]
-rect li -0.6 [expr {$top + 0.13}] [expr {$right + 0.6}] [expr {$top + 1.335}]
-rect metal1 -1.2 [expr {$top + 0.55}] [expr {$right + 0.8}] [expr {$top + 1.45}]
-name_net vdd metal1 -1.2 [expr {$top + 0.55}] [expr {$right + 0.8}] [expr {$top + 1.45}] 1
-
-# gate contacts of both plates, in the cut beside the left dummies, strapped
-# down to ib_dac
-set x [expr {$inner + 0.05}]
-set plate_b [expr {0.55 + $unit_l / 2 - 0.085}]
-set plate_a [expr {$upper + $unit_l / 2 - 0.085}]
-set bottom [line_bottom $bottom_bus ib_dac -11.8]
-rect pc $x $plate_b [expr {$x + 0.17}] [expr {$plate_b + 0.17}]
-rect pc $x $plate_a [expr {$x + 0.17}] [expr {$plate_a + 0.17}]
-rect li $x [expr {$plate_b - 0.08}] [expr {$x + 0.17}] [expr {$plate_a + 0.25}]
-rect mcon $x $plate_b [expr {$x + 0.17}] [expr {$plate_b + 0.17}]
-rect metal1 [expr {$x - 0.065}] [expr {$bottom - 0.02}] [expr {$x + 0.235}] [expr {$plate_b + 0.23}]
-via [expr {$x + 0.085}] $bottom
-
-# drain bus
-foreach net $top_bus {
-    set y [line_bottom $top_bus $net -1.0]
-    rect metal2 0.3 $y [expr {$right - 0.3}] [expr {$y + 0.3}]
-    name_net $net metal2 0.3 $y [expr {$right - 0.3}] [expr {$y + 0.3}]
-}
-
-# switch row, each source strap between two drain straps of the array
-set slots 0
-foreach device $switches {
-    incr slots [expr {int(ceil(([lindex $device 1] + 1.0) / $pitch))}]
-}
-set slot [expr {($count - $slots) / 2}]
-set first [expr {[column_x $slot] + 0.94}]
-foreach device $switches {
-    lassign $device name width source drain gate
-    steer [expr {[column_x $slot] + 0.94}] $width $source $drain $gate
-    incr slot [expr {int(ceil(($width + 1.0) / $pitch))}]
-}
-set last [expr {[column_x $slot] + 1.0}]
-tap -0.5 [expr {$right + 0.5}] -8.1
-tap [expr {$first - 0.5}] $last -11.14
-rect metal1 [expr {$right + 0.5}] -10.985 [expr {$right + 0.8}] [expr {$top + 1.45}]
-
-# output bus
-foreach net $bottom_bus {
-    set y [line_bottom $bottom_bus $net -11.8]
-    rect metal2 -1.2 $y $last [expr {$y + 0.3}]
-    name_net $net metal2 -1.2 $y $last [expr {$y + 0.3}] 1
-}
-
-file mkdir build/layout
-gds write build/layout/trim_dac.gds
 quit -noprompt
