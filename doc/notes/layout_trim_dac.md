@@ -8,7 +8,7 @@ Each of the 148 units is one column of p+ diffusion, 1 um wide, crossed by two p
 
 The column order is symmetric about the centre of the array. The two middle columns hold bit 0 (left) and the rounding unit (right), and the 20 reference units follow, ten on each side. Bits 1 to 6 then fill 63 positions on each side, outwards, with position p given to bit 6 - t, where t is the number of trailing zeros of p. Bit 6 takes the odd positions, bit 5 every fourth from the second, and so on, so each bit is spread evenly across both halves and its centroid is at the array centre.
 
-Two dummy columns close each end. Their three diffusions are contacted to vdd, and each end has its own pair of plates, contacted to vdd at the outer edge, so that both devices of a dummy have gate, source and drain on vdd. The dummies stand 0.6 um further out than the array pitch would place them, which leaves room to cut the poly between the dummies' plates and the array's. The array's plates are contacted in that cut on the left and strapped down to ib_dac.
+Two dummy columns close each end. Every diffusion of a dummy, both middle pieces included, is contacted to vdd, and each end has its own pair of plates, contacted to vdd at the outer edge, so that both devices of a dummy have gate, source and drain on vdd. The dummies stand 0.6 um further out than the array pitch would place them, which leaves room to cut the poly between the dummies' plates and the array's. The array's plates are contacted in that cut on the left and strapped down to ib_dac.
 
 ## Switch row and ports
 
