@@ -11,10 +11,10 @@ The block is a stack of rows, each centred on the same axis. A row holds diffusi
 | n bias | xbn0, xbn1, xbn2, xcn, xsn1 | W 8 L 2, W 0.42 L 4.5, W 4 L 0.35 | one island each for the mirror, the cascode bias and the stack |
 | bottom mirror, two rows | xmn1, xmn2 | half-devices of two W 6 um, L 2 um fingers | ABBA over two rows, one dummy gate at each end of a row |
 | bottom cascodes | xmn3, xmn4 | units of two W 4 um, L 1 um fingers | ABBA ABBA, touching units of one device in one island |
-| Miller return | xrmp, xrmn | W 1.41 um, L 1 um | side by side, gp and gn on two straps at the upper heads |
+| Miller return | xrmp, xrmn | W 1.41 um, L 2 um | side by side, gp and gn on two straps at the upper heads |
 | n class-AB | xsn2, xfsn, xabn | W 1 um, L 0.35 um units | unit arrays under one gate bar |
 | p class-AB | xsp2, xfsp, xabp | W 2 um, L 0.35 um units | unit arrays under one gate bar |
-| top cascodes | xmp3, xmp4 | units of two W 10 um, L 1 um fingers | ABBA repeated four times |
+| top cascodes | xmp3, xmp4 | units of two W 5 um, L 1 um fingers | ABBA repeated four times |
 | top sources, two rows | xmp1, xmp2 | half-devices of six W 14 um, L 3 um fingers | ABBA over two rows, one dummy gate at each end of a row |
 | p bias | xbp0, xbp1, xbp2, xcp, xsp1 | W 8 L 3, W 0.42 L 2, W 4 L 0.5 | one island each for the mirror, the cascode bias and the stack |
 
@@ -38,28 +38,21 @@ benches/summing_gain.sp loads the block with ip/output_stage.spice in drive mode
 
 The open-loop gain budget at mid-range is 80 dB. Divided by the input transconductance at 0.9 V (0.5 mS at tt) and by the output stage's gain of 14.8 with the load at tt, it gives the row's limit of 1.35 Mohm.
 
-| Corner | rt_mohm | rt_gn_mohm | output_gain |
-|---|---|---|---|
-| tt | 8.13 | 5.14 | 14.8 |
-| ss_cold | 13.88 | 4.33 | 10.5 |
-| ff_hot | 0.513 | 0.631 | 22.4 |
+| Corner | rt_mohm (extracted, `signoff run signoff/summing.toml`) |
+|---|---|
+| tt | 6.58 |
+| ss_cold | 12.24 |
+| ff_hot | 0.526 |
 
-The row is missed at ff_hot (see below). The ideal sources leave out the output conductance of the input pairs and of the DAC, so the bench reads more gain than the whole amplifier. At tt the product 0.5 mS times 8.13 Mohm times 14.8 is 95.6 dB, while the loop bench's loop gain at 10 Hz and 0.9 V is 87 dB on the schematic.
+The row is missed at ff_hot (see below). The ideal sources leave out the output conductance of the input pairs and of the DAC, so the bench reads more gain than the whole amplifier. At tt the product of 0.5 mS, the transresistance and 14.8 is about 94 dB, while the loop bench's loop gain at 10 Hz and 0.9 V is 87 dB on the schematic.
 
 ## Results
 
-`signoff run signoff/summing.toml` gives DRC clean in KLayout and in Magic's full rules, LVS matched, extraction passed, and a block area of 7302.5 um². Its CPU time is about 22 s. Mismatch was not simulated, and the crossings were not run.
+`signoff run signoff/summing.toml` gives DRC clean in KLayout and in Magic's full rules, LVS matched, extraction passed, and a block area of 7093.2 um². Its CPU time is about 20 s. Mismatch was not simulated, and the crossings were not run.
 
-The whole amplifier was simulated with the loop and step benches of signoff/caeladr.toml, the extracted summing netlist in place of its schematic, every other block as schematic, and no mismatch.
+The whole amplifier's phase margin and settling on the extracted core are in the results table of the README.
 
-| Corner | Phase margin, worst over the input range | Lowest unity gain | Settling of 0.5 V to 1 mV |
-|---|---|---|---|
-| tt | 65.9 deg | 8.83 MHz | 121.6 ns |
-| ss_cold | 71.4 deg | 7.92 MHz | 163.5 ns |
-| ss_hot | 66.8 deg | 6.44 MHz | 133.6 ns |
-| ff_hot | 52.8 deg | 9.09 MHz | 122.7 ns |
-
-Settling meets its 250 ns limit at every corner. The phase margin at ff_hot is below 55 deg, and it was already 53.1 deg on the schematic with its wire loads (see below).
+The extracted capacitance of the inner nets, from the layout as first drawn (top cascodes at W 160 um), against the estimated wire loads that the schematic carried:
 
 | Net | Estimated wire load (fF) | Extracted, all couplings (fF) |
 |---|---|---|
@@ -76,7 +69,7 @@ Most of the extracted capacitance lies between a drain or source strip and the n
 
 **Magic exits with status 0 after an error.** A Tcl error in a batch script stops the script, but Magic still exits with status 0, so make took a half-drawn or missing GDS as built. The script now deletes the old GDS first, runs every step under catch, and exits with status 1 and a message on any error, including problems reported while the GDS is written.
 
-**The kit's generators draw at the origin.** The resistor generator resets the box to the origin before it draws, so both Miller resistors first landed on the bottom row and shorted it. The script now paints the resistor layers itself as the generator does (a body 0.16 um shorter than l and two 2.16 um contacted heads), and LVS reads L 1 um.
+**The kit's generators draw at the origin.** The resistor generator resets the box to the origin before it draws, so both Miller resistors first landed on the bottom row and shorted it. The script now paints the resistor layers itself as the generator does (a body 0.16 um shorter than l and two 2.16 um contacted heads), and LVS reads the drawn length.
 
 **Contacts lost on a 5 nm grid.** With a row centre off the 5 nm grid, each edge of a 0.17 um contact strip was rounded on its own, some strips came out 0.165 um wide, and the GDS writer reported no room for contacts in 24 places. Rows are now shifted by whole multiples of 10 nm.
 
@@ -84,6 +77,12 @@ Most of the extracted capacitance lies between a drain or source strip and the n
 
 **Coupling between the top nodes.** With straps on a 0.6 um pitch and islands 0.3 um apart, top_p and top_m coupled by 19.4 fF, mostly where the top_m and top_p straps ran side by side along the top-source and cascode rows and where xmp3 and xmp4 islands met. The phase margin at ff_hot and 1.4 V input was 52.5 deg. A 0.8 um strap pitch, 0.8 um between islands, and the vdd strap placed between top_m and top_p cut that coupling to 8.2 fF and raised the margin to 52.8 deg.
 
-**Phase margin at ff_hot below 55 deg before the layout (not fixed).** The schematic as committed, with its wire loads, gives 53.1 deg worst at ff_hot (near 1.4 V input). It gave 60.6 deg there before the top cascodes were doubled to W 160 um and the bottom mirror and cascode bias were resized for the p-pair region, and with only the cascodes back at W 80 um it gives 57.6 deg. With every extracted wiring capacitor removed, the drawn devices alone give 54.9 deg at 1.4 V, so no wiring can bring ff_hot to 55 deg. Of the 2.2 deg that the wiring costs there, the couplings of the top nodes account for 1.3 deg, those of float_top and float_bot for 0.9 deg, and those of gp and gn for 0.3 deg. A fix has to come from the sizes or the compensation.
+**Phase margin at ff_hot after the sizes changed.** The layout was first drawn with the top cascodes at W 160 um, which gave 52.8 deg at ff_hot on the extracted netlist and 53.1 deg on the schematic. With the cascodes back at W 80 um and the Miller-return resistors at L 2 um, the script's finger width of the cascodes is 5 um and its resistor length 2 um, and the margin is met again (see the results table of the README).
 
-**Top cascode in triode at ff_hot (not fixed).** At ff_hot gp sits 0.51 V below vdd, which is all the output pfet needs at 105 C, while top_p sits 0.46 V below vdd. The cascode xmp4 then has a drain-source voltage of 0.04 V, the transresistance falls to 0.51 Mohm, and the row is missed at ff_hot. The whole amplifier shows the same loss. On the schematic the loop bench's loop gain at 10 Hz and 0.9 V is 87 dB at tt, 88 dB at ss_cold and 64 dB at ff_hot. Raising gp at ff_hot (a longer or narrower output pfet) or lowering cascode_p there would restore the headroom. Both are sizing changes, which the layout leaves to the schematic.
+**Top cascode in triode at ff_hot (not fixed).** At ff_hot gp sits 0.51 V below vdd, which is all the output pfet needs at 105 C, while top_p sits 0.46 V below vdd. The cascode xmp4 then has a drain-source voltage of 0.04 V, the transresistance falls to 0.53 Mohm against the 1.35 Mohm of the row, and the row is missed at ff_hot. The whole amplifier shows the same loss: the loop bench's loop gain at 10 Hz and 0.9 V is 87 dB at tt, 88 dB at ss_cold and 64 dB at ff_hot on the schematic. Three attempts, each with `signoff sim signoff/summing.toml summing_gain --schematic` at ff_hot, tt and ss_cold and the whole circuit's step bench at (sf, 1.62 V, -20 C):
+
+1. The top cascode bias xcp back at L 1.3 um, which raises cascode_p: 1.29 Mohm at ff_hot, still short, and it undoes the fix of the offset across the input range (design notes on the offset across the input range).
+2. The output pfet and its stack replica xsp1 at L 0.7 um, which lowers gp: 1.49 Mohm at ff_hot and 60.0 deg of phase margin there, but the weaker pfet settles in 294 ns at (sf, 1.62 V, -20 C) against the 250 ns row.
+3. Both at L 1 um: 3.97 Mohm at ff_hot, 58.8 deg, and 388 ns of settling at (sf, 1.62 V, -20 C).
+
+The row stays listed in signoff/pending with 0.53 Mohm at ff_hot. A cascode bias that tracks the output pfet's gate voltage instead of vdd would serve both the p-pair region at 1.62 V and ff_hot, and is not built.
