@@ -46,7 +46,7 @@ Results of `signoff run signoff/trim_dac.toml` on the extracted netlist, 64 fixe
 | ss_hot | 0.250 | 0.060 | 0.0729 | 0.0174 |
 | ff_hot | 0.258 | 0.060 | 0.0767 | 0.0178 |
 
-Every row is met. The widest gap of each corner comes from the same sample (39 of 64), and the tightest row is the sigma at ss_cold, at 75 % of its limit. The 256 runs took 1607 s of CPU time on one core (`/usr/bin/time -v` around the whole run with `-j 1`), about 6.3 s a run, of which ngspice spends about 1.8 s reading the models and 0.2 s on each of the 16 operating points.
+Every row is met. The widest gap of each corner comes from the same sample (39 of 64), and the tightest row is the sigma at ss_cold, at 75 % of its limit. The whole run with `-j 1` took 1324 s of CPU time (`/usr/bin/time -v`), and 1607 s in an earlier run on a busier machine, so one run of the bench costs 5.2 to 6.3 s, of which ngspice spends about 1.8 s reading the models and 0.2 s on each of the 16 operating points.
 
 ## Design failures
 
