@@ -37,10 +37,10 @@ netlists:
 test: rtl
 	tclsh tests/all.tcl
 
-calibrate: rtl
+calibrate: rtl layout
 	signoff sim signoff/caeladr.toml calibrate --corner tt --samples 0
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/caeladr.toml
 
 clean:

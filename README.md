@@ -25,32 +25,42 @@ In drive mode (`cal` low) the amplifier is a unity-gain buffer from `in` to `out
 
 ## Results
 
-Figures from `signoff run signoff/caeladr.toml`, on the schematic netlists (no block is drawn yet), at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C), ff_hot (1.98 V, 105 C). Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the rows in signoff/pending are not built yet. The two carry rows belong to the project's own configuration and hold the DAC to the whole carry gap of the residual budget.
+Figures from one `signoff run signoff/caeladr.toml` at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the rows in signoff/pending are not built or not met yet.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| residual offset after calibration, under mismatch | at most 0.6 mV | 0.125 mV | ff_hot, sample 1 of 8 | schematic |
-| offset before trim at code 64, under mismatch (reported) | none | 3.58 mV largest, 1.53 mV at tt | 32 samples | schematic |
-| residual offset after calibration, no mismatch | at most 0.6 mV | 0.075 mV | tt (0.052 to 0.075 over the corners) | schematic |
-| calibration time, request to settled output | at most 100 us | 70.3 us | tt | schematic |
-| unity-gain phase margin, input 0.15 V to VDD-0.15 V | at least 55 deg | 60.5 deg | ff_hot | schematic |
-| settling of a 0.5 V step to 1 mV | at most 250 ns | 169 ns | ss_cold | schematic |
-| deviation from a straight line, 0.15 V to VDD-0.15 V | at most 1.5 mV | 0.58 mV | ff_hot | schematic |
-| quiescent supply current at 0.9 V | at most 650 uA | 337 uA | tt | schematic |
-| start-up after 100 ns and 100 us supply ramps | at most 10 us | 1.66 us | ss_cold | schematic |
-| offset shift at -20 C and 105 C after trim at 27 C (stretch) | at most 1 mV | 0.72 mV | tt, sample 2 of 8 | schematic |
-| widest major-carry gap of the DAC, under mismatch (own row) | at most 0.10 mV | 0.033 mV | ss_cold, sample 3 of 8 | schematic |
-| sigma of the 63 to 64 carry gap (own row, 0.10 mV at four sigma) | at most 0.025 mV | 0.0216 mV | ss_cold | schematic |
+| residual offset after calibration, under mismatch | at most 0.6 mV | 0.124 mV | ss_hot, sample 6 of 8 | extracted core |
+| offset before trim at code 64, under mismatch (reported) | none | 2.68 mV largest, 0.77 mV at tt | 32 samples | extracted core |
+| residual offset after calibration, no mismatch | at most 0.6 mV | 0.120 mV | ff_hot (0.064 to 0.120 over the corners) | extracted core |
+| calibration time, request to settled output | at most 100 us | 70.3 us | tt | extracted core |
+| unity-gain phase margin, input 0.15 V to VDD-0.15 V | at least 55 deg | 58.7 deg | ff_hot | extracted core |
+| settling of a 0.5 V step to 1 mV | at most 250 ns | 173 ns | ss_cold | extracted core |
+| deviation from a straight line, 0.15 V to VDD-0.15 V | at most 1.5 mV | 1.29 mV | ff_hot | extracted core |
+| quiescent supply current at 0.9 V | at most 650 uA | 333 uA | tt | extracted core |
+| start-up after 100 ns and 100 us supply ramps | at most 10 us | 1.69 us | ss_cold | extracted core |
+| offset shift at -20 C and 105 C after trim at 27 C (stretch) | at most 1 mV | 0.69 mV | tt, sample 8 of 8 | extracted core |
+| shift of the offset from its 0.9 V value, inputs 0.15 to 0.65 V (own row) | at most 0.5 mV | 0.24 mV | ff_hot | extracted core |
 | settling of the Verilog-A model against the transistors | within 15 % | not built | | |
 | search logic bench, routed slack and violations | | not built | | |
 
-The transfer bench also reports the trim span and step: +-12.6 to +-15.4 mV and 0.199 to 0.242 mV over the four corners. The loop bench reports the lowest unity-gain frequency over the input range: 6.5 MHz (ss_hot) to 9.0 MHz (ff_hot), lowest near VDD-0.15 V.
+The transfer bench also reports the trim span and step: +-13.1 to +-15.8 mV and 0.206 to 0.248 mV over the four corners.
+
+The drawn blocks have their own configurations, each with DRC, LVS, extraction and rows on the block alone, from `signoff run signoff/CELL.toml` on the extracted layout:
+
+| Block | Area | Row | Limit | Figures |
+|---|---|---|---|---|
+| trim_dac | 11977 um2 | widest major-carry gap, 64 samples | 0.10 mV (0.42 to 0.51 steps) | 0.25 to 0.34 steps |
+| trim_dac | | sigma of the 63 to 64 gap, 64 samples | 0.025 mV (0.105 to 0.128 steps) | 0.073 to 0.096 steps |
+| input_pairs | 5290 um2 | transconductance at 0.9 V, tt, ss_cold, ff_hot | 0.441 to 0.539 mS | 0.466 to 0.490 mS |
+| summing | 7093 um2 | transresistance to gp, tt, ss_cold, ff_hot | at least 1.35 Mohm | 0.53 (ff_hot, pending) to 12.2 Mohm |
+
+signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up and offset-shift benches on the extracted core at seven crossings of the process, supply, temperature and passive ranges (ss_cold_rlow, ff_hot_low, ff_cold_rhigh, sf_cold, fs_cold, sf_hot, fs_hot), against the same limits.
 
 ## Use
 
-The tools come with the machine: ngspice 45 with its vlnggen script, Verilator, Tcl 8.6 and `signoff`, the project's sign-off command. `signoff` is required. Only a run whose last line is SIGNOFF PASS is signed off.
+The tools come with the machine: ngspice 45 with its vlnggen script, Verilator, Magic, Netgen, KLayout, Tcl 8.6, the SKY130 PDK in $PDK_ROOT and `signoff`, the project's sign-off command. `signoff` is required. Only a run whose last line is SIGNOFF PASS is signed off.
 
-Build the search logic and calibrate the buffer at typical, printing the trim code, the offsets before and after trim and the calibration time:
+Build the search logic and the three layouts, and calibrate the buffer at typical, printing the trim code, the offsets before and after trim and the calibration time:
 
     make calibrate
 
@@ -58,7 +68,7 @@ Run the tests of the measurement procedures, the bench post-processing and the n
 
     make test
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does. The rows not met or not built yet are listed in signoff/pending.
+`make signoff` runs the whole sign-off of the main configuration, and `bash .ci/run` does what CI does: it builds everything, runs the tests and runs every configuration in signoff/ side by side. The rows not met or not built yet are listed in signoff/pending.
 
 ## Layout of the repository
 
@@ -69,6 +79,7 @@ Run the tests of the measurement procedures, the bench post-processing and the n
 | benches | ngspice decks, their Tcl post-processing, and the command benches |
 | tcl | measurement procedures and the ngspice runner of the command benches |
 | tools | generator of the DAC netlist |
-| tests | Tcl tests, with their inputs in tests/cases |
-| signoff | the locked limits, the configuration and the pending list |
+| layout | Magic Tcl scripts of the drawn blocks, each writing build/layout/CELL.gds |
+| tests | Tcl tests, with their inputs in tests/cases, and the planted faults in tests/faults |
+| signoff | the locked limits, the configurations and the pending list |
 | doc | design review and design notes |
