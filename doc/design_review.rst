@@ -42,7 +42,7 @@ listed in ``signoff/pending`` and is not built yet.
      - With the input at 0.9 V the load holds a dead amplifier's output at the input.
      - serious
      - The start-up bench drives the input at 0.5 V.
-     - startup bench (row startup); the planted fault startup_open is pending.
+     - startup bench (row startup) and the planted fault startup_open.
    * - R5
      - The load draws most current at ff_hot (95 uA at 0.15 V from a rail), not at
        ss_cold.
@@ -91,8 +91,8 @@ listed in ``signoff/pending`` and is not built yet.
        major carry and corner. The carry bench showed the first DAC (one
        W 1 um, L 20 um device a unit) at a sigma of 0.032 mV at ss_cold, so every
        unit is now two such devices in series, which gave 0.022 mV.
-     - carry bench (rows dac_carry_gap and dac_carry_sigma of the project's own
-       configuration).
+     - carry rows of signoff/trim_dac.toml, on a DC bench of the DAC alone with 64
+       samples at every locked corner (first on a whole-circuit carry bench).
    * - R12
      - The loop bench probed only three input levels, while the transconductance
        peaks where the current switch hands over, between them.
