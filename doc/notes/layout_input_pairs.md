@@ -45,16 +45,7 @@ The extracted figure at tt is 2.2 % below the schematic's, because the n pair ca
 
 ## Phase margin
 
-The loop bench was run on the extracted block with the other blocks as schematics, from a configuration that adds the layout key for input_pairs to the main one.
-
-| Corner | Phase margin (deg) | Worst input (V) |
-|---|---|---|
-| tt | 66.2 | 1.35 |
-| ss_cold | 71.7 | 0.90 |
-| ss_hot | 67.2 | 1.15 |
-| ff_hot | 52.4 | 1.40 |
-
-The ff_hot figure misses the 55 deg bar, but the schematic with its wire loads already gives 53.1 deg there, so the extracted block costs 0.7 deg. The 60.5 deg recorded for ff_hot predates the larger summing-stage cascodes (xmp3, xmp4 at W 160 um) and bottom mirror. With the former summing stage the loop gives 60.5 deg with the schematic and 60.0 deg with the extracted pairs.
+The loop bench was run on the extracted block with the other blocks as schematics, from a configuration that adds the layout key for input_pairs to the main one. With the summing stage of that time (top cascodes at W 160 um) it gave 52.4 deg at ff_hot against 53.1 deg for the schematic with its wire loads, so the drawn block costs about 0.7 deg. With the former summing stage the loop gave 60.5 deg with the schematic and 60.0 deg with the extracted pairs. The margin of the whole extracted core is in the results table of the README.
 
 ## Design failures
 
