@@ -19,3 +19,5 @@ Failures met while bringing up the sign-off benches on the whole circuit, with t
 The loop bench therefore stays over its CPU budget and is listed in signoff/pending.
 
 **Start-up transient stalled after the DAC change.** With every DAC unit made of two devices in series, the start-up bench at ff_hot ran for more than five minutes without finishing: under `uic` the 148 middle nodes between the series devices start at 0 V with almost no capacitance, and the time step collapsed. Fix: each middle node carries a 1 fF wire load (its share of the shared diffusion and strap), written by the DAC generator, and the bench runs its two supply ramps one after the other on one copy of the circuit (30 us after the 100 ns ramp, then 130 us with the 100 us ramp) instead of two copies in one transient. The bench now takes 13 to 14 s.
+
+**Start-up transient stalled again on the extracted DAC.** With the DAC drawn, its 1 fF middle-node wire loads are gone, and the extracted middle nodes carry about 0.24 fF of wiring plus their junctions. The start-up bench at (fs, 1.98 V, 105 C) then ran for more than ten minutes of CPU without finishing, while the four locked corners took about 50 s each. Fix: the start-up bench sets `.option cshunt=1e-15`, which puts 1 fF from every net to ground. The run at that crossing then took 57 s and gave 0.74 us. The other benches do not start from zero with uic and need no such option.
