@@ -21,3 +21,5 @@ The loop bench therefore stays over its CPU budget and is listed in signoff/pend
 **Start-up transient stalled after the DAC change.** With every DAC unit made of two devices in series, the start-up bench at ff_hot ran for more than five minutes without finishing: under `uic` the 148 middle nodes between the series devices start at 0 V with almost no capacitance, and the time step collapsed. Fix: each middle node carries a 1 fF wire load (its share of the shared diffusion and strap), written by the DAC generator, and the bench runs its two supply ramps one after the other on one copy of the circuit (30 us after the 100 ns ramp, then 130 us with the 100 us ramp) instead of two copies in one transient. The bench now takes 13 to 14 s.
 
 **Start-up transient stalled again on the extracted DAC.** With the DAC drawn, its 1 fF middle-node wire loads are gone, and the extracted middle nodes carry about 0.24 fF of wiring plus their junctions. The start-up bench at (fs, 1.98 V, 105 C) then ran for more than ten minutes of CPU without finishing, while the four locked corners took about 50 s each. Fix: the start-up bench sets `.option cshunt=1e-15`, which puts 1 fF from every net to ground. The run at that crossing then took 57 s and gave 0.74 us. The other benches do not start from zero with uic and need no such option.
+
+**Calibration run timed out in CI.** The first CI run started the five configurations side by side, each on all eight cores, and the calibrate run at (fs, 1.98 V, 105 C) of the crossings, which takes about 230 s of CPU alone (against about 110 s at the other crossings), passed signoff's ten-minute limit under a load of 24. The same 1 fF on every net as in the start-up bench brought that run to 124 s with the same figures, but raised the run at tt from 102 s to 155 s, so it was not kept. Fix: CI gives each configuration a share of the cores (half to the main one, three eighths to the crossings, one eighth to each block), and the loop bench, the longest run, may take 20 minutes.
