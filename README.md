@@ -37,7 +37,7 @@ Figures from one `signoff run signoff/caeladr.toml` at the corners of the locked
 | settling of a 0.5 V step to 1 mV | at most 250 ns | 173 ns | ss_cold | extracted core |
 | deviation from a straight line, 0.15 V to VDD-0.15 V | at most 1.5 mV | 1.29 mV | ff_hot | extracted core |
 | quiescent supply current at 0.9 V | at most 650 uA | 333 uA | tt | extracted core |
-| start-up after 100 ns and 100 us supply ramps | at most 10 us | 1.69 us | ss_cold | extracted core |
+| start-up after 100 ns and 100 us supply ramps | at most 10 us | 1.72 us | ss_cold | extracted core |
 | offset shift at -20 C and 105 C after trim at 27 C (stretch) | at most 1 mV | 0.69 mV | tt, sample 8 of 8 | extracted core |
 | shift of the offset from its 0.9 V value, inputs 0.15 to 0.65 V (own row) | at most 0.5 mV | 0.24 mV | ff_hot | extracted core |
 | settling of the Verilog-A model against the transistors | within 15 % | not built | | |
@@ -54,7 +54,7 @@ The drawn blocks have their own configurations, each with DRC, LVS, extraction a
 | input_pairs | 5290 um2 | transconductance at 0.9 V, tt, ss_cold, ff_hot | 0.441 to 0.539 mS | 0.466 to 0.490 mS |
 | summing | 7093 um2 | transresistance to gp, tt, ss_cold, ff_hot | at least 1.35 Mohm | 0.53 (ff_hot, pending) to 12.2 Mohm |
 
-signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up and offset-shift benches on the extracted core at seven crossings of the process, supply, temperature and passive ranges (ss_cold_rlow, ff_hot_low, ff_cold_rhigh, sf_cold, fs_cold, sf_hot, fs_hot), against the same limits.
+signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up and offset-shift benches on the extracted core at seven crossings of the process, supply, temperature and passive ranges (ss_cold_rlow, ff_hot_low, ff_cold_rhigh, sf_cold, fs_cold, sf_hot, fs_hot), against the same limits. Its worst figures in `signoff run signoff/crossings.toml`, on the extracted core: residual offset without mismatch 0.190 mV (ff_hot_low), phase margin 55.7 deg (fs_hot), settling 221 ns (sf_cold), start-up 1.84 us (sf_cold) and offset shift 0.37 mV (fs_hot).
 
 ## Use
 
