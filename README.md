@@ -25,7 +25,7 @@ In drive mode (`cal` low) the amplifier is a unity-gain buffer from `in` to `out
 
 ## Results
 
-Figures from one `signoff run signoff/caeladr.toml` at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the rows in signoff/pending are not built or not met yet.
+Figures from the `signoff run signoff/caeladr.toml` of the last CI run (`bash .ci/run` in a fresh clone), at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the rows in signoff/pending are not built or not met yet.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
