@@ -28,7 +28,7 @@ proc circuit {title cal code control {extra ""}} {
     set lines [list $title ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
         ".include $top_level" $extra \
         "vdd vdd 0 $vdd" "vmid mid 0 [expr {$vdd / 2}]" \
-        "vin src 0 dc 0.9 pwl(0 0.15 10u 0.15 1010u [expr {$vdd - 0.15}])" "rin src in 1k" "vvref vref_src 0 0.9" "rvref vref_src vref 1k" \
+        "vin src 0 dc 0.9 ac 1 pwl(0 0.15 10u 0.15 1010u [expr {$vdd - 0.15}])" "rin src in 1k" "vvref vref_src 0 0.9" "rvref vref_src vref 1k" \
         "vcal cal 0 [expr {$cal ? $vdd : 0}]"]
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         lappend lines "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]"
