@@ -95,6 +95,7 @@ module cal_search_tb;
 
   initial begin
     int rises;
+    int moved;
 
     // power-on reset
     rst_n = 1'b0;
@@ -117,13 +118,14 @@ module cal_search_tb;
     // start held high for 300 us
     search_for("start_held", 1.0, 68);
     rises = cal_rises;
+    moved = 0;
     repeat (30) begin
       @(negedge clk);
-      if (cal_rises != rises || trim !== 7'd68 || done !== 1'b1 || cal !== 1'b0) begin
-        fail($sformatf("start_held: cal rose %0d more times, trim %0d done %b cal %b", cal_rises - rises, trim, done, cal));
-        break;
-      end
+      if (trim !== 7'd68 || done !== 1'b1 || cal !== 1'b0)
+        moved++;
     end
+    if (cal_rises != rises || moved != 0)
+      fail($sformatf("start_held: cal rose %0d more times, outputs moved in %0d of 30 cycles", cal_rises - rises, moved));
 
     // second start edge during a search
     offset_mv = centre_mv(37);
