@@ -2,7 +2,7 @@ BUILD ?= build
 RTL := $(abspath rtl)
 COSIM := $(BUILD)/cosim
 
-.PHONY: all rtl layout netlists test calibrate signoff clean
+.PHONY: all rtl layout netlists test logic calibrate signoff clean
 
 LAYOUT_CELLS := trim_dac input_pairs summing
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -37,6 +37,10 @@ netlists:
 test: rtl
 	tclsh tests/all.tcl
 
+logic:
+	verilator --lint-only -Wall rtl/cal_search.sv
+	tclsh benches/logic.tcl
+
 calibrate: rtl layout
 	signoff sim signoff/caeladr.toml calibrate --corner tt --samples 0
 
@@ -44,4 +48,4 @@ signoff: rtl layout
 	signoff run signoff/caeladr.toml
 
 clean:
-	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout
+	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic
