@@ -39,16 +39,16 @@ if {[catch {exec vvp -n $program >$log 2>@1}]} {
 
 # count
 if {[catch {logic::failures $log} count]} {
-    stop $count
+    puts stderr $count
+    exit 1
 }
+
+# first messages of the testbench, for the log of the run
 set handle [open $log r]
-set shown 0
-foreach line [split [read $handle] \n] {
-    if {$line ne "" && ![string match failures* $line] && ![string match {*$finish called*} $line] && $shown < 10} {
-        puts $line
-        incr shown
-    }
-}
+set messages [lsearch -all -inline -not -regexp [split [read $handle] \n] {^$|^failures|\$finish called}]
 close $handle
+foreach line [lrange $messages 0 9] {
+    puts $line
+}
 puts "log: $log"
 puts "failures = $count"

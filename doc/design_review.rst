@@ -23,8 +23,9 @@ listed in ``signoff/pending`` and is not built yet.
      - serious
      - A rounding unit of one unit current flows into bot_m while ``cal`` is high and
        is dumped to vss otherwise, which moves the decision level by half a step.
-     - calibrate bench (rows offset_residual and calibrated); the logic bench's
-       quarter-step case is pending.
+     - calibrate bench (rows offset_residual and calibrated); logic bench case
+       boundary, offsets a quarter step either side of all 127 code boundaries
+       (row logic_bench).
    * - R2
      - Near weak inversion the slew rate is tied to the unity-gain frequency, so
        10 V/us was out of reach and the ss_hot settling estimate was 260 ns.
@@ -37,7 +38,8 @@ listed in ``signoff/pending`` and is not built yet.
      - serious
      - A search starts only on a rising edge of ``start`` seen at two clock edges.
      - calibrate bench holds ``start`` high to the end and fails if ``cal`` rises
-       again; the logic bench's 300 us case is pending.
+       again; logic bench case start_held, ``start`` high for 300 us after one
+       search (row logic_bench).
    * - R4
      - With the input at 0.9 V the load holds a dead amplifier's output at the input.
      - serious
@@ -66,8 +68,9 @@ listed in ``signoff/pending`` and is not built yet.
        two-threshold bridge passes an unknown level.
      - minor
      - One bridge threshold at VDD/2, and the decision is a branch on ``cmp``.
-     - calibrate bench (single-threshold bridge); the logic bench's unknown-cmp case
-       is pending.
+     - calibrate bench (single-threshold bridge); logic bench case unknown_cmp, X
+       and Z on ``cmp`` at one decision with the outputs checked for unknowns (row
+       logic_bench).
    * - R9
      - The trim span grows with absolute temperature while the threshold mismatch
        does not, so a large trim drifts by more than 1 mV.
