@@ -2,7 +2,7 @@ BUILD ?= build
 RTL := $(abspath rtl)
 COSIM := $(BUILD)/cosim
 
-.PHONY: all rtl layout netlists test calibrate signoff clean
+.PHONY: all rtl layout netlists test calibrate flow signoff clean
 
 LAYOUT_CELLS := trim_dac input_pairs summing
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -40,8 +40,11 @@ test: rtl
 calibrate: rtl layout
 	signoff sim signoff/caeladr.toml calibrate --corner tt --samples 0
 
+flow:
+	tclsh flow/run.tcl
+
 signoff: rtl layout
 	signoff run signoff/caeladr.toml
 
 clean:
-	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout
+	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout $(BUILD)/flow

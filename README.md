@@ -41,7 +41,8 @@ Figures from the `signoff run signoff/caeladr.toml` of the last CI run (`bash .c
 | offset shift at -20 C and 105 C after trim at 27 C (stretch) | at most 1 mV | 0.69 mV | tt, sample 8 of 8 | extracted core |
 | shift of the offset from its 0.9 V value, inputs 0.15 to 0.65 V (own row) | at most 0.5 mV | 0.24 mV | ff_hot | extracted core |
 | settling of the Verilog-A model against the transistors | within 15 % | not built | | |
-| search logic bench, routed slack and violations | | not built | | |
+| search logic bench | no failures | not built | | |
+| routed search logic: worst setup and hold slack, route violations | at least 0 ns, none | not yet in a CI run (flow notes) | slow and fast | routed layout |
 
 The transfer bench also reports the trim span and step: +-13.1 to +-15.8 mV and 0.206 to 0.248 mV over the four corners.
 
@@ -58,7 +59,7 @@ signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up an
 
 ## Use
 
-The tools come with the machine: ngspice 45 with its vlnggen script, Verilator, Magic, Netgen, KLayout, Tcl 8.6, the SKY130 PDK in $PDK_ROOT and `signoff`, the project's sign-off command. `signoff` is required. Only a run whose last line is SIGNOFF PASS is signed off.
+The tools come with the machine: ngspice 45 with its vlnggen script, Verilator, Magic, Netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in $FLOW_HOME, Tcl 8.6, the SKY130 PDK in $PDK_ROOT and `signoff`, the project's sign-off command. `signoff` is required. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Build the search logic and the three layouts, and calibrate the buffer at typical, printing the trim code, the offsets before and after trim and the calibration time:
 
@@ -68,7 +69,7 @@ Run the tests of the measurement procedures, the bench post-processing and the n
 
     make test
 
-`make signoff` runs the whole sign-off of the main configuration, and `bash .ci/run` does what CI does: it builds everything, runs the tests and runs every configuration in signoff/ side by side. The rows not met or not built yet are listed in signoff/pending.
+`make flow` places and routes the search logic with the OpenROAD flow into build/flow and prints its slack and violations. `make signoff` runs the whole sign-off of the main configuration, and `bash .ci/run` does what CI does: it builds everything, runs the tests and runs every configuration in signoff/ side by side. The rows not met or not built yet are listed in signoff/pending.
 
 ## Layout of the repository
 
@@ -77,7 +78,8 @@ Run the tests of the measurement procedures, the bench post-processing and the n
 | ip | one leaf block a file, and the top level ip/caeladr.spice |
 | rtl | the search logic and its wrapper for ngspice's d_cosim |
 | benches | ngspice decks, their Tcl post-processing, and the command benches |
-| tcl | measurement procedures and the ngspice runner of the command benches |
+| tcl | measurement procedures, the ngspice runner of the command benches, and the readers of the flow's reports |
+| flow | OpenROAD flow configuration, SDC and run script of the search logic |
 | tools | generator of the DAC netlist |
 | layout | Magic Tcl scripts of the drawn blocks, each writing build/layout/CELL.gds |
 | tests | Tcl tests, with their inputs in tests/cases, and the planted faults in tests/faults |

@@ -13,6 +13,7 @@ CPU time of one run of each bench on one core, ngspice 45, with the input pairs,
 | transfer | 75 s | 60 s |
 | drift | 52 s | 60 s |
 | dac_carry (DAC alone) | 5.2 s | none set |
+| flow (OpenROAD, two threads) | 106 s alone (89 s of wall time) | 5 min |
 
 On the schematics the same benches took 22 s (calibrate), 63 to 110 s (loop), 24 s (step), 10 s (quiescent) and 14 s (startup). The extracted blocks hold 689 device instances against 400 in the schematics, because every finger and every unit of the drawn blocks is its own instance, and each time point costs about 2.3 times as much. The loop bench is over its budget on the schematic too, because every one of its 62 AC analyses needs gmin stepping (bench notes).
 
