@@ -63,9 +63,9 @@ if {[catch {
     exit 1
 }
 
-dict for {corner checks} $slacks {
+foreach corner $corners {
     puts [format "corner %s: setup %.4f ns, hold %.4f ns" $corner \
-        [dict get $checks setup] [dict get $checks hold]]
+        [dict get $slacks $corner setup] [dict get $slacks $corner hold]]
 }
 puts [format "%d cells, %.1f um2 with tap cells, flow took %d s" [expr {round($cells)}] $area $seconds]
 puts [format "setup_slack_ns = %.4f" $setup]
