@@ -2,12 +2,12 @@ BUILD ?= build
 RTL := $(abspath rtl)
 COSIM := $(BUILD)/cosim
 
-.PHONY: all rtl layout netlists test logic calibrate flow signoff clean
+.PHONY: all rtl layout model netlists test logic calibrate flow signoff search-record clean
 
 LAYOUT_CELLS := trim_dac input_pairs summing
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: rtl layout
+all: rtl layout model
 
 rtl: $(BUILD)/cal_search_cosim.so
 
@@ -20,6 +20,12 @@ $(BUILD)/cal_search_cosim.so: $(RTL)/cal_search_cosim.sv $(RTL)/cal_search.sv
 	cd $(COSIM) && ngspice -b vlnggen -- --top-module cal_search_cosim -Wall \
 		$(RTL)/cal_search.sv cal_search_cosim.v
 	cp $(COSIM)/cal_search_cosim.so $@
+
+model: $(BUILD)/caeladr.osdi
+
+$(BUILD)/caeladr.osdi: model/caeladr.va
+	mkdir -p $(BUILD)
+	openvaf $< -o $@
 
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
@@ -47,8 +53,12 @@ calibrate: rtl layout
 flow:
 	tclsh flow/run.tcl
 
-signoff: rtl layout
+signoff: rtl layout model
 	signoff run signoff/caeladr.toml
 
+# calibrations of the model over the untrimmed spread of the last sign-off run
+search-record: rtl
+	tclsh benches/search_record.tcl $(BUILD)/signoff/caeladr doc/search_record.md 250
+
 clean:
-	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic $(BUILD)/flow
+	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic $(BUILD)/flow $(BUILD)/caeladr.osdi $(BUILD)/search_record

@@ -47,12 +47,58 @@ dict for {name level} $levels {
     lassign [model::unity_crossing {*}[dict get $loop $name]] unity margin
     # a second pole far above unity gain moves no step and would only make the
     # model's node stiff, so it is held at 20 times the unity-gain frequency
-    set pole2 [model::second_pole $unity $margin [expr {$unity / $gain}]]
-    set pole2 [expr {min($pole2, 20 * $unity)}]
-    dict set fitted $name [dict create unity $unity margin $margin pole2 $pole2]
+    set pole2 [model::second_pole $unity $margin [expr {$unity / $gain}] [expr {20 * $unity}]]
+
+    set gbw [model::bandwidth $unity $pole2]
+    dict set fitted $name [dict create unity $unity margin $margin pole2 $pole2 gbw $gbw]
 }
 lassign [model::trim_line [dict create 0 [dict get $dc offset_low] 64 [dict get $dc offset_mid] \
     127 [dict get $dc offset_high]]] offset step
+
+# calibration mode: the code steps from just above the decision to just below
+# it and back, and the output's crossings of vdd/2 give the open-loop rate
+# without the Miller capacitors. The residues come from the drive-mode trim
+# line, with the rounding unit's half step.
+set decision [expr {64 + ($offset + $step / 2) / $step}]
+set code_high [expr {max(0, min(127, int(floor($decision)) - 1))}]
+set code_low [expr {max(0, min(127, int(ceil($decision)) + 1))}]
+proc residue {code} {
+    global offset step
+    expr {$offset - $step * ($code - 64) + $step / 2}
+}
+set cal_deck [circuit "caeladr open loop in calibration mode" 1 $code_low \
+    [list "tran 5n 14u 0 20n" "set wr_singlescale" "set wr_vecnames" {let output = v(out)} "wrdata cal.txt output"]]
+for {set bit 6} {$bit >= 0} {incr bit -1} {
+    set before [expr {($code_low >> $bit) & 1 ? $vdd : 0}]
+    set after [expr {($code_high >> $bit) & 1 ? $vdd : 0}]
+    set cal_deck [string map [list "vtrim$bit trim$bit 0 $before\n" \
+        "vtrim$bit trim$bit 0 pwl(0 $before 2u $before 2.001u $after 8u $after 8.001u $before)\n"] $cal_deck]
+}
+if {[regexp -all -line {^vtrim[0-6] trim[0-6] 0 pwl} $cal_deck] != 7} {
+    error "model: the trim sources of the whole-circuit deck have changed form"
+}
+file mkdir [file join $folder transistors_cal]
+spice::run [file join $folder transistors_cal] cal $cal_deck {}
+
+proc cal_crossings {path} {
+    global vdd
+    set table [measure::read_wrdata $path]
+    set times [measure::column $table time]
+    set output [measure::column $table output]
+    list [model::crossing $times $output 2e-6 [expr {$vdd / 2}] rise] \
+        [model::crossing $times $output 8e-6 [expr {$vdd / 2}] fall]
+}
+lassign [cal_crossings [file join $folder transistors_cal cal.txt]] cal_rise cal_fall
+set lag [expr {1.0 / (2 * acos(-1) * [dict get $fitted mid pole2])}]
+set rates {}
+foreach time [list $cal_rise $cal_fall] code [list $code_high $code_low] \
+        distance [list [expr {$vdd / 2 - [dict get $dc floor]}] [expr {[dict get $dc ceiling] - $vdd / 2}]] {
+    if {$time <= $lag} {
+        error "model: the calibration-mode output crossed vdd/2 within the second pole's delay"
+    }
+    lappend rates [expr {$distance / (abs([residue $code]) * ($time - $lag)) / (2 * acos(-1))}]
+}
+set gbw_cal [expr {([lindex $rates 0] + [lindex $rates 1]) / 2}]
 
 # the step bench's own deck, once on the transistors and once on the model
 set handle [open [file join $root benches step.sp] r]
@@ -118,13 +164,14 @@ set parameters [dict create gain $gain]
 dict for {name level} $levels {
     dict set parameters level_$name $level
 }
-foreach figure {unity pole2} {
+foreach figure {gbw pole2} {
     foreach name {low mid high} {
         dict set parameters ${figure}_$name [dict get $fitted $name $figure]
     }
 }
 dict set parameters slew_rise $slew_rise
 dict set parameters slew_fall $slew_fall
+dict set parameters gbw_cal $gbw_cal
 dict set parameters offset $offset
 dict set parameters trim_step $step
 dict set parameters headroom_low [dict get $dc floor]
@@ -144,11 +191,19 @@ set model_deck [string map [list $include ".include $env(SIGNOFF_HEADER)\n$card"
 set model_post [step_run model $model_deck]
 set model_settle [dict get [spice::results $model_post {settle_ns}] settle_ns]
 
+set model_cal_deck [string map [list ".include $env(SIGNOFF_NETLIST)\n" "" ".include $top_level\n" "$card\n" \
+    "xdut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr" \
+    "ndut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr_model" \
+    ".control\n" ".control\npre_osdi $osdi\n"] $cal_deck]
+file mkdir [file join $folder model_cal]
+spice::run [file join $folder model_cal] cal $model_cal_deck {}
+lassign [cal_crossings [file join $folder model_cal cal.txt]] model_cal_rise model_cal_fall
+
 # margins of the fitted poles, worst level
 set worst {}
 dict for {name level} $levels {
     set unity [dict get $fitted $name unity]
-    lassign [model::two_pole_margin $gain [expr {$unity / $gain}] [dict get $fitted $name pole2]] \
+    lassign [model::two_pole_margin $gain [expr {[dict get $fitted $name gbw] / $gain}] [dict get $fitted $name pole2]] \
         model_unity model_margin
     puts [format "input %.3f V: transistors %.2f MHz and %.1f deg, model %.2f MHz and %.1f deg, second pole %.1f MHz" \
         $level [expr {$unity / 1e6}] [dict get $fitted $name margin] [expr {$model_unity / 1e6}] \
@@ -162,6 +217,9 @@ lassign $worst model_unity model_margin model_pole2
 dict for {name value} $parameters {
     puts [format "parameter %s = %.6g" $name $value]
 }
+puts [format "calibration mode, codes %d and %d (residues %.3f and %.3f mV): output crosses vdd/2 in %.2f and %.2f us, model %.2f and %.2f us" \
+    $code_high $code_low [expr {[residue $code_high] * 1e3}] [expr {[residue $code_low] * 1e3}] \
+    [expr {$cal_rise * 1e6}] [expr {$cal_fall * 1e6}] [expr {$model_cal_rise * 1e6}] [expr {$model_cal_fall * 1e6}]]
 puts "transistor steps:\n$transistor_post"
 puts "model steps:\n$model_post"
 puts [format "gain_db = %.2f" [expr {20 * log10($gain)}]]

@@ -6,19 +6,22 @@ module caeladr_va(vdd, vss, in, out, vref, cal, trim6, trim5, trim4, trim3, trim
     electrical vdd, vss, in, out, vref, cal, trim6, trim5, trim4, trim3, trim2, trim1, trim0, cmp;
     electrical first, second;
 
-    // open loop: dc gain, then unity-gain frequency and second pole at three input levels
+    // open loop: dc gain, then gain-bandwidth product and second pole at three input levels
     parameter real gain = 1e4 from (1:inf);
     parameter real level_low = 0.15;
     parameter real level_mid = 0.9 from (level_low:inf);
     parameter real level_high = 1.65 from (level_mid:inf);
-    parameter real unity_low = 13e6 from (0:inf);
-    parameter real unity_mid = 13e6 from (0:inf);
-    parameter real unity_high = 13e6 from (0:inf);
+    parameter real gbw_low = 13e6 from (0:inf);
+    parameter real gbw_mid = 13e6 from (0:inf);
+    parameter real gbw_high = 13e6 from (0:inf);
     parameter real pole2_low = 50e6 from (0:inf);
     parameter real pole2_mid = 50e6 from (0:inf);
     parameter real pole2_high = 50e6 from (0:inf);
     parameter real slew_rise = 5e6 from (0:inf);
     parameter real slew_fall = 5e6 from (0:inf);
+
+    // calibration mode: open loop without the Miller capacitors, and no slew limit of its own
+    parameter real gbw_cal = 200e6 from (0:inf);
 
     // offset in drive mode at code 64, and its change for one code
     parameter real offset = 0;
@@ -28,13 +31,12 @@ module caeladr_va(vdd, vss, in, out, vref, cal, trim6, trim5, trim4, trim3, trim
     parameter real headroom_low = 0.02 from [0:inf);
     parameter real headroom_high = 0.02 from [0:inf);
 
-    // smoothing widths and output resistances
+    // smoothing widths and the sense output's resistance
     parameter real logic_width = 0.02 from (0:inf);
     parameter real rail_width = 0.005 from (0:inf);
-    parameter real out_resistance = 1 from (0:inf);
     parameter real cmp_resistance = 1e3 from (0:inf);
 
-    real supply, middle, mode, code, trim_offset, plus, minus, error, scale, unity, pole2;
+    real supply, middle, mode, code, trim_offset, plus, minus, error, scale, gbw, pole2;
     real knee_rise, knee_fall, drive, low, high, over, under, cmp_level;
 
     analog function real logistic;
@@ -86,18 +88,21 @@ module caeladr_va(vdd, vss, in, out, vref, cal, trim6, trim5, trim4, trim3, trim
         minus = (1 - mode) * V(out, vss) + mode * V(vref, vss);
         error = plus - minus + trim_offset;
 
-        // bandwidth at the present input level
-        scale = `M_TWO_PI * unity_mid;
-        unity = `M_TWO_PI * between(plus, level_low, level_mid, level_high, unity_low, unity_mid, unity_high);
+        // bandwidth at the present input level. Both pole equations are divided by
+        // a fixed rate, so that no time derivative carries a factor that moves with the input.
+        scale = `M_TWO_PI * gbw_mid;
+        gbw = `M_TWO_PI * ((1 - mode) * between(plus, level_low, level_mid, level_high, gbw_low, gbw_mid, gbw_high)
+                           + mode * gbw_cal);
         pole2 = `M_TWO_PI * between(plus, level_low, level_mid, level_high, pole2_low, pole2_mid, pole2_high);
 
-        // first stage: dc gain, dominant pole at unity / gain, and slew limit
-        knee_rise = slew_rise / unity;
-        knee_fall = slew_fall / unity;
+        // first stage: dc gain, dominant pole at gbw / gain, and slew limit
+        knee_rise = slew_rise / gbw;
+        knee_fall = slew_fall / gbw;
         if (error > 0)
             drive = knee_rise * tanh(error / knee_rise);
         else
             drive = knee_fall * tanh(error / knee_fall);
+        drive = (1 - mode) * drive + mode * error;
 
         // the first node stops at the output limits, so an open-loop output leaves the rail at once
         low = headroom_low;
@@ -105,14 +110,14 @@ module caeladr_va(vdd, vss, in, out, vref, cal, trim6, trim5, trim4, trim3, trim
         over = ramp(V(first, vss) - high, rail_width);
         under = ramp(low - V(first, vss), rail_width);
         I(first, vss) <+ ddt(V(first, vss)) / scale
-                         + unity / scale * ((V(first, vss) - middle) / gain - drive)
+                         + gbw / scale * ((V(first, vss) - middle) / gain - drive)
                          + 100 * (over - under);
 
         // second pole
-        I(second, vss) <+ ddt(V(second, vss)) / pole2 + V(second, vss) - V(first, vss);
+        I(second, vss) <+ ddt(V(second, vss)) / scale + pole2 / scale * (V(second, vss) - V(first, vss));
 
-        // output and sense inverter
-        I(out, vss) <+ (V(out, vss) - V(second, vss)) / out_resistance;
+        // the output is stiff, as in closed loop; a series resistance would only add a pole with the load
+        V(out, vss) <+ V(second, vss);
         cmp_level = supply * (1 - logistic((V(out, vss) - middle) / logic_width));
         I(cmp, vss) <+ (V(cmp, vss) - cmp_level) / cmp_resistance;
     end

@@ -95,19 +95,35 @@ proc model::unity_crossing {frequencies gains} {
 }
 
 # second pole of a0 / ((1 + s/p1) (1 + s/p2)) from the phase margin at the
-# unity-gain frequency, frequencies in Hz
-proc model::second_pole {unity margin pole1} {
+# unity-gain frequency, frequencies in Hz, held at ceiling. A margin that
+# leaves no lag beyond the first pole's gives the ceiling.
+proc model::second_pole {unity margin pole1 ceiling} {
     set unity [measure::number $unity "unity-gain frequency"]
     set margin [measure::number $margin "phase margin"]
     set pole1 [measure::number $pole1 "first pole"]
-    if {$unity <= 0 || $pole1 <= 0} {
+    set ceiling [measure::number $ceiling "ceiling"]
+    if {$unity <= 0 || $pole1 <= 0 || $ceiling <= 0} {
         error "model: frequencies must be positive"
     }
     set lag [expr {(180.0 - $margin) * acos(-1) / 180.0 - atan($unity / $pole1)}]
-    if {$lag <= 0 || $lag >= acos(-1) / 2} {
+    if {$lag >= acos(-1) / 2} {
         error [format "model: a margin of %.1f deg at %.3g Hz fits no second pole" $margin $unity]
     }
-    expr {$unity / tan($lag)}
+    if {$lag <= 0} {
+        return $ceiling
+    }
+    expr {min($unity / tan($lag), $ceiling)}
+}
+
+# gain-bandwidth product that puts a two-pole gain at 1 at the unity-gain
+# frequency, with the first pole far below it
+proc model::bandwidth {unity pole2} {
+    set unity [measure::number $unity "unity-gain frequency"]
+    set pole2 [measure::number $pole2 "second pole"]
+    if {$unity <= 0 || $pole2 <= 0} {
+        error "model: frequencies must be positive"
+    }
+    expr {$unity * sqrt(1 + ($unity / $pole2) ** 2)}
 }
 
 # unity-gain frequency and phase margin of a0 / ((1 + s/p1) (1 + s/p2)), poles in Hz
@@ -190,4 +206,30 @@ proc model::error_pct {model transistors} {
         error "model: transistor figure must be positive, got $transistors"
     }
     expr {100.0 * abs($model - $transistors) / $transistors}
+}
+
+# time from t0 to the first crossing of level in the direction given (rise or
+# fall), interpolated between samples
+proc model::crossing {times values t0 level direction} {
+    if {$direction ni {rise fall}} {
+        error "model: crossing direction must be rise or fall, got '$direction'"
+    }
+    set times [measure::numbers $times "time axis"]
+    set values [measure::numbers $values "waveform"]
+    measure::same_length $times $values "time axis and waveform"
+    set level [measure::number $level "level"]
+    set sign [expr {$direction eq "rise" ? 1.0 : -1.0}]
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set ta [lindex $times [expr {$i - 1}]]
+        set tb [lindex $times $i]
+        if {$ta < $t0} {
+            continue
+        }
+        set va [expr {$sign * ([lindex $values [expr {$i - 1}]] - $level)}]
+        set vb [expr {$sign * ([lindex $values $i] - $level)}]
+        if {$va < 0 && $vb >= 0} {
+            return [expr {$ta + ($tb - $ta) * (-$va) / ($vb - $va) - $t0}]
+        }
+    }
+    error "model: no $direction through $level after $t0 s"
 }
