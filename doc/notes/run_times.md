@@ -14,6 +14,16 @@ CPU time of one run of each bench on one core, ngspice 45, with the input pairs,
 | drift | 52 s | 60 s |
 | dac_carry (DAC alone) | 5.2 s | none set |
 | flow (OpenROAD, two threads) | 106 s alone (89 s of wall time) | 5 min |
+| model | 137 s at tt with about six runs beside it, 163 to 182 s with nine | 180 s |
+| logic (Icarus) | under 1 s | none set |
+
+The model bench spends about 30 s on the operating points and AC analyses, about 100 s on the step bench's deck and about 20 s on the calibration-mode transient of the transistors. The model's own runs take under a second.
+
+Three attempts to bring the step bench toward its budget on the extracted core, each on the step deck at tt on one core with other runs beside it, changed too little:
+
+1. KLU against the sparse solver: 23.3 s and 24.6 s for the first 3 us of the deck, against 23.6 s with ngspice's default.
+2. A largest time step of 5 ns in place of 2 ns: 71 s against 81 s for the whole deck, with the settling figure 0.1 ns shorter.
+3. reltol 1e-4 in place of the project's 1e-5: 101 s against 81 s under a heavier load, with the same settling figure.
 
 On the schematics the same benches took 22 s (calibrate), 63 to 110 s (loop), 24 s (step), 10 s (quiescent) and 14 s (startup). The extracted blocks hold 689 device instances against 400 in the schematics, because every finger and every unit of the drawn blocks is its own instance, and each time point costs about 2.3 times as much. The loop bench is over its budget on the schematic too, because every one of its 62 AC analyses needs gmin stepping (bench notes).
 
