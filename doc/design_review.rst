@@ -148,10 +148,13 @@ listed in ``signoff/pending`` and is not built yet.
      - A fault on the phase margin never reruns the model bench, so it cannot show
        that it moves a figure of the model.
      - medium
-     - The model bench will print the margin of its own fitted poles under a row of
-       its own, and a second fault entry will apply the same patch to it.
-     - the planted fault miller_quarter (row phase_margin); the model row and the
-       fault miller_quarter_model are listed in signoff/pending with the model.
+     - The model bench prints the margin of its own fitted poles at the worst of
+       three input levels under the row model_margin, and a second fault entry
+       applies the same patch to it.
+     - the planted faults miller_quarter (row phase_margin) and
+       miller_quarter_model (row model_margin, 51.0 deg at ff_hot with the fault
+       against 64.3 deg without it, `signoff sim signoff/caeladr.toml model
+       --corner ff_hot` on a patched copy).
    * - R19
      - A configuration without the layout keys would simulate a drawn block's bare
        schematic, without its estimated wire loads or extraction.
