@@ -1,0 +1,3 @@
+* ff_hot
+.temp 105
+.param vdd=1.98

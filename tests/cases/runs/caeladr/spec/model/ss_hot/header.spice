@@ -1,0 +1,3 @@
+* ss_hot
+.temp 105
+.param vdd=1.62
