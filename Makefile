@@ -2,7 +2,7 @@ BUILD ?= build
 RTL := $(abspath rtl)
 COSIM := $(BUILD)/cosim
 
-.PHONY: all rtl layout netlists test logic calibrate flow signoff clean
+.PHONY: all rtl layout netlists test logic calibrate flow signoff datasheet clean
 
 LAYOUT_CELLS := trim_dac input_pairs summing
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -50,5 +50,10 @@ flow:
 signoff: rtl layout
 	signoff run signoff/caeladr.toml
 
+# after a sign-off run of every configuration, with RUN naming that run in the documents
+datasheet:
+	tclsh tcl/budget.tcl $(BUILD)/signoff doc/error_budget.md $(if $(RUN),"$(RUN)")
+	tclsh tcl/datasheet.tcl $(BUILD)/signoff doc $(if $(RUN),"$(RUN)")
+
 clean:
-	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic $(BUILD)/flow
+	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic $(BUILD)/flow $(BUILD)/doc

@@ -25,6 +25,8 @@ In drive mode (`cal` low) the amplifier is a unity-gain buffer from `in` to `out
 
 ## Results
 
+The [datasheet](doc/datasheet.md), with its plots, and the [error budget](doc/error_budget.md) are generated from a sign-off run of every configuration by `make datasheet`, and name that run.
+
 Figures from the `signoff run signoff/caeladr.toml` of the last CI run (`bash .ci/run` in a fresh clone), at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the rows in signoff/pending are not built or not met yet.
 
 | Row | Limit | Worst figure | Where | Netlist |
@@ -59,7 +61,7 @@ signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up an
 
 ## Use
 
-The tools come with the machine: ngspice 45 with its vlnggen script, Verilator, Magic, Netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in $FLOW_HOME, Tcl 8.6, the SKY130 PDK in $PDK_ROOT and `signoff`, the project's sign-off command. `signoff` is required. Only a run whose last line is SIGNOFF PASS is signed off.
+The tools come with the machine: ngspice 45 with its vlnggen script, Verilator, Magic, Netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in $FLOW_HOME, Tcl 8.6, the SKY130 PDK in $PDK_ROOT and `signoff`, the project's sign-off command. `signoff` is required. gnuplot draws the datasheet's plots. It comes from Debian (gnuplot-nox), and .ci/run installs it when it is missing. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Build the search logic and the three layouts, and calibrate the buffer at typical, printing the trim code, the offsets before and after trim and the calibration time:
 
@@ -69,7 +71,7 @@ Run the tests of the measurement procedures, the bench post-processing and the n
 
     make test
 
-`make flow` places and routes the search logic with the OpenROAD flow into build/flow and prints its slack and violations. `make signoff` runs the whole sign-off of the main configuration, and `bash .ci/run` does what CI does: it builds everything, runs the tests and runs every configuration in signoff/ side by side. The rows not met or not built yet are listed in signoff/pending.
+`make flow` places and routes the search logic with the OpenROAD flow into build/flow and prints its slack and violations. `make datasheet` writes doc/datasheet.md, its plots and doc/error_budget.md from the runs in build/signoff (RUN="..." names the run), and CI writes the same files into build/doc from its own run. `make signoff` runs the whole sign-off of the main configuration, and `bash .ci/run` does what CI does: it builds everything, runs the tests and runs every configuration in signoff/ side by side. The rows not met or not built yet are listed in signoff/pending.
 
 ## Layout of the repository
 
@@ -78,9 +80,9 @@ Run the tests of the measurement procedures, the bench post-processing and the n
 | ip | one leaf block a file, and the top level ip/caeladr.spice |
 | rtl | the search logic and its wrapper for ngspice's d_cosim |
 | benches | ngspice decks, their Tcl post-processing, and the command benches |
-| tcl | measurement procedures, the ngspice runner of the command benches, and the readers of the flow's reports |
+| tcl | measurement procedures, the ngspice runner of the command benches, the readers of the flow's reports, and the writers of the error budget and the datasheet |
 | flow | OpenROAD flow configuration, SDC and run script of the search logic |
-| tools | generator of the DAC netlist |
+| tools | generator of the DAC netlist, and the KLayout script that pictures a layout for the datasheet |
 | layout | Magic Tcl scripts of the drawn blocks, each writing build/layout/CELL.gds |
 | tests | Tcl tests, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the locked limits, the configurations and the pending list |
