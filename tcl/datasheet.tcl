@@ -130,9 +130,10 @@ if {[catch {
         }
         lappend model_rows $row
     }
+    set described [lmap {parameter meaning unit scale} $model_parameters {set parameter}]
     foreach corner $corners {
         foreach parameter [dict keys [dict get $fitted $corner]] {
-            if {$parameter ni [dict keys $model_parameters]} {
+            if {$parameter ni $described} {
                 error "the model bench at $corner printed the parameter $parameter, which the datasheet does not describe"
             }
         }
@@ -177,7 +178,7 @@ plot \$calibration using 1:2 with lines title 'out', \$calibration using 1:3 axe
         set table [measure::read_wrdata [file join [runs::folder $out caeladr step $corner] step.txt]]
         set times [lmap time [measure::column $table time] {expr {$time * 1e6}}]
         lappend blocks [sheet::datablock step_$corner [list $times [measure::column $table output]]]
-        lappend curves "\$step_$corner using 1:2 with lines title '$corner'"
+        lappend curves "\$step_$corner using 1:2 with lines title '$corner' noenhanced"
     }
     sheet::plot "[join $blocks \n]
 set xlabel 'time (us)'
@@ -211,13 +212,13 @@ plot \$loop using 1:2 with lines title 'gain', \$loop using 1:3 axes x1y2 with l
         set table [measure::read_wrdata [file join [runs::folder $out caeladr transfer $corner] transfer.txt]]
         lassign [sheet::deviation $table 10e-6] inputs deviations
         lappend blocks [sheet::datablock transfer_$corner [list $inputs $deviations]]
-        lappend curves "\$transfer_$corner using 1:2 with lines title '$corner'"
+        lappend curves "\$transfer_$corner using 1:2 with lines title '$corner' noenhanced"
     }
     sheet::plot "[join $blocks \n]
 set xlabel 'input (V)'
 set ylabel 'deviation from the fitted line (mV)'
 set grid
-set key top center
+set key bottom left
 plot [join $curves {, }]" [file join $plots transfer.png]
 
     # layouts of the drawn blocks

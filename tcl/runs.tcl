@@ -17,7 +17,7 @@ proc runs::read_text {path} {
 
 # values.csv
 
-# fields of one csv line; a quoted field may hold commas and doubled quotes
+# fields of one csv line, where a quoted field may hold commas and doubled quotes
 proc runs::csv_fields {line} {
     set fields {}
     set field ""
@@ -346,7 +346,7 @@ proc runs::pending {path} {
 }
 
 # reason for which a row of a configuration stands pending, or "" if it does
-# not. A key NAME:spec:ROW may hold * in NAME and ROW; a key without a colon
+# not. A key NAME:spec:ROW may hold * in NAME and ROW. A key without a colon
 # is the project's own and names the row alone.
 proc runs::pending_reason {items config row} {
     foreach {key reason} $items {

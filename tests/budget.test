@@ -10,18 +10,6 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-proc all_near {values expected tolerance} {
-    if {[llength $values] != [llength $expected]} {
-        return 0
-    }
-    foreach value $values wanted $expected {
-        if {![string is double -strict $value] || ![near $value $wanted $tolerance]} {
-            return 0
-        }
-    }
-    return 1
-}
-
 set header "row,where,value,unit,netlist\n"
 
 # csv lines
