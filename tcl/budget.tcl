@@ -74,13 +74,16 @@ if {[catch {
 
     # dead band and mode change, beyond half a step
     set residuals {}
+    set counts {}
     foreach name {calibrated offset_residual} {
-        foreach {where value} [runs::row $records $name $source] {
+        set pairs [runs::row $records $name $source]
+        foreach {where value} $pairs {
             lappend residuals [runs::where_corner $where] $where $value
         }
+        lappend counts [expr {[llength $pairs] / 2}]
     }
     lassign [terms::excess $residuals $steps] excess_where excess
-    set residual_runs [expr {[llength $residuals] / 3}]
+    set residual_runs "[lindex $counts 0] runs without mismatch and [lindex $counts 1] samples"
     set residual_sum [expr {$quantisation + $carry + $excess}]
 
     # measured residual
@@ -143,7 +146,7 @@ The extracted core is the circuit with [markdown::series [runs::drawn $config]] 
     [term "DAC carry gap" $carry \
         "trim_dac, dac_carry bench, $carry_samples samples at $carry_corner" "extracted block"] \
     [term "decision dead band and mode change" $excess \
-        "caeladr, calibrate bench, $residual_runs runs, worst at $excess_where" $core] \
+        "caeladr, calibrate bench, $residual_runs, worst at $excess_where" $core] \
     [list "sum of the residual terms" [mv $residual_sum] [lsb $residual_sum] "" ""] \
     [list "specification limit" [mv 0.6] [lsb 0.6] "" ""]]]
 

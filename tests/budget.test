@@ -381,7 +381,7 @@ test budget-known {the writer gives each term of the case its known value} -body
 } -result [list 0 \
     {| quantisation, half the largest DAC step | 0.120 | 0.068 | caeladr, transfer bench, largest step at ss_hot of tt, ss_cold, ss_hot and ff_hot | extracted core |} \
     {| DAC carry gap | 0.068 | 0.039 | trim_dac, dac_carry bench, 3 samples at ss_cold | extracted block |} \
-    {| decision dead band and mode change | 0.025 | 0.014 | caeladr, calibrate bench, 20 runs, worst at ss_cold sample 2 | extracted core |} \
+    {| decision dead band and mode change | 0.025 | 0.014 | caeladr, calibrate bench, 4 runs without mismatch and 16 samples, worst at ss_cold sample 2 | extracted core |} \
     {{ sum of the residual terms } { 0.213 } { 0.121 }} \
     {{ sum of the drive-mode terms } { 2.579 } { 1.467 }} \
     {{ drift at -20 C and 105 C after a trim at 27 C, four sigma } { 0.766 } { 0.436 }} \
