@@ -235,7 +235,7 @@ plot [join $curves {, }]" [file join $plots transfer.png]
 }
 
 # document
-set corner_header [list Corner {Trim span (+- mV)} {Step (mV)} {Deviation (mV)} {Unity gain (MHz)} {Phase margin (deg)} {Settling (ns)}]
+set corner_header [list Corner {Trim span (+- mV)} {Step (mV)} {Deviation from a line (mV)} {Unity gain (MHz)} {Phase margin (deg)} {Settling (ns)}]
 set model_header [concat Parameter Meaning Unit $corners]
 set text "# caeladr datasheet
 
@@ -273,7 +273,7 @@ The search runs from the 100 kHz clock. A rising edge of start, seen high at one
     {7 0 {bit 0 decided, done set}}
 }]
 
-The calibration at tt below is from calibrate.txt of the calibrate bench in the caeladr configuration ($core). The search ended at code [expr {round([dict get $calibration code])}], the offset went from [markdown::figure [dict get $calibration offset_untrimmed_mv]] mV before the trim to [markdown::figure [dict get $calibration offset_residual_mv]] mV after it, and the output settled [markdown::figure [dict get $calibration cal_time_us]] us after the request.
+The calibration at tt below is from calibrate.txt of the calibrate bench in the caeladr configuration ($core). The search ended at code [expr {round([dict get $calibration code])}], the offset was [markdown::figure [dict get $calibration offset_untrimmed_mv]] mV at code 64 and [markdown::figure [dict get $calibration offset_residual_mv]] mV after the trim, and the output settled [markdown::figure [dict get $calibration cal_time_us]] us after the request.
 
 ![Output and trim code during calibration at tt](plots/calibration.png)
 
