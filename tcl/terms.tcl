@@ -1,6 +1,7 @@
 package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] markdown.tcl]
 
 namespace eval terms {
     # a 10-bit LSB at 1.8 V, in mV
@@ -139,4 +140,9 @@ proc terms::summary {pairs} {
     lassign [largest $pairs] where worst
     dict create count [llength $values] mean [mean $values] sigma [sigma $values] \
         four_sigma [four_sigma $values] worst $worst where $where
+}
+
+# a row of a budget table: term, mV, LSB, run and netlist
+proc terms::budget_row {label mv run netlist} {
+    list $label [markdown::fixed $mv] [markdown::fixed [in_lsb $mv]] $run $netlist
 }

@@ -349,6 +349,14 @@ test gain-error-bad {a gain of one or less fails} -body {
     terms::gain_error 1.8 0.5
 } -returnCodes error -match glob -result {*not above 1*}
 
+test budget-row {a budget row gives mV and LSB of its term} -body {
+    terms::budget_row quantisation 0.1193 {caeladr, transfer bench} {extracted core}
+} -result {quantisation 0.119 0.068 {caeladr, transfer bench} {extracted core}}
+
+test budget-row-garbled {a garbled term fails} -body {
+    terms::budget_row quantisation 0.11.93 run netlist
+} -returnCodes error -match glob -result {*not a number*}
+
 # the writer on a small set of runs
 
 proc budget_run {out doc} {
