@@ -47,6 +47,10 @@ test fixed-known {fixed decimals} -body {
     list [markdown::fixed 0.11935] [markdown::fixed 0.2387 4] [markdown::fixed -1]
 } -result {0.119 0.2387 -1.000}
 
+test fixed-garbled {a garbled figure fails} -body {
+    markdown::fixed 1,5
+} -returnCodes error -match glob -result {*not a number*}
+
 test series-known {words are joined as in a sentence} -body {
     list [markdown::series tt] [markdown::series {tt ff_hot}] [markdown::series {tt ss_cold ff_hot}]
 } -result {tt {tt and ff_hot} {tt, ss_cold and ff_hot}}
@@ -63,6 +67,11 @@ test write-folder {a document is written into a new folder} -body {
     close $handle
     set text
 } -result "# title\n"
+
+test write-blocked {a document under a file instead of a folder fails} -body {
+    set blocker [makeFile "" blocker]
+    markdown::write [file join $blocker doc.md] "# title\n"
+} -returnCodes error -match glob -result {*already exists*}
 
 # ports
 
