@@ -77,6 +77,7 @@ if {[catch {
     # measured residual
     set nominal [runs::row $records calibrated $source]
     set measured_rows {}
+    set measured_pairs {}
     foreach corner $corners {
         set stats [terms::summary [runs::samples $records offset_residual $corner $source]]
         if {![dict exists $nominal $corner]} {
