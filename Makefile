@@ -2,7 +2,7 @@ BUILD ?= build
 RTL := $(abspath rtl)
 COSIM := $(BUILD)/cosim
 
-.PHONY: all rtl layout model netlists test logic calibrate flow signoff search-record clean
+.PHONY: all rtl layout model netlists test logic calibrate flow signoff datasheet search-record clean
 
 LAYOUT_CELLS := trim_dac input_pairs summing
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -56,9 +56,14 @@ flow:
 signoff: rtl layout model
 	signoff run signoff/caeladr.toml
 
+# after a sign-off run of every configuration, with RUN naming that run in the documents
+datasheet:
+	tclsh tcl/budget.tcl $(BUILD)/signoff doc/error_budget.md $(if $(RUN),"$(RUN)")
+	tclsh tcl/datasheet.tcl $(BUILD)/signoff doc $(if $(RUN),"$(RUN)")
+
 # calibrations of the model over the untrimmed spread of the last sign-off run
 search-record: rtl
 	tclsh benches/search_record.tcl $(BUILD)/signoff/caeladr doc/search_record.md 250
 
 clean:
-	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic $(BUILD)/flow $(BUILD)/caeladr.osdi $(BUILD)/search_record
+	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic $(BUILD)/flow $(BUILD)/caeladr.osdi $(BUILD)/search_record $(BUILD)/doc
