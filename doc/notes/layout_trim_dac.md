@@ -28,7 +28,7 @@ benches/dac_carry.sp holds bot_p and bot_m at 0.37 V, draws 1 uA from ib_dac in 
 
 In drive mode at code 64 with the input at 0.9 V, the whole circuit holds bot_p and bot_m at 0.28 V (ss_cold), 0.34 V (tt) and 0.44 V (ss_hot, ff_hot). The bench uses 0.37 V at every corner, because the units hardly see their drain voltage. With mismatch sample 1 at tt, gap_lsb read 0.07393 at 0.28 V, 0.37 V and 0.44 V alike.
 
-The limits are the residual budget's 0.10 mV for the widest gap and 0.025 mV for the sigma of the 63 to 64 gap, divided by the DAC step of the whole circuit at each corner. The steps were printed as step_mv by `signoff sim signoff/caeladr.toml transfer --corner CORNER --samples 0` on the schematic netlists.
+The limits are the residual budget's 0.10 mV for the widest gap and 0.025 mV for the sigma of the 63 to 64 gap, divided by the DAC step of the whole circuit at each corner. The steps are those of the extracted core, 0.2077, 0.2059, 0.2481 and 0.2339 mV at tt, ss_cold, ss_hot and ff_hot, printed as step_mv by the transfer bench in `signoff run signoff/caeladr.toml`. The first limits used the schematic steps (0.2024 to 0.2387 mV), which made the limits at tt and ss_cold up to 5 % looser than 0.10 mV once the core was extracted, so they were recomputed.
 
 | Corner | Step | Gap limit | Sigma limit |
 |---|---|---|---|
