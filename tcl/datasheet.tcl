@@ -29,14 +29,15 @@ set model_parameters {
     level_low     "lowest input level of the fit"           V     1
     level_mid     "middle input level of the fit"           V     1
     level_high    "highest input level of the fit"          V     1
-    unity_low     "unity-gain frequency, lowest level"      MHz   1e-6
-    unity_mid     "unity-gain frequency, middle level"      MHz   1e-6
-    unity_high    "unity-gain frequency, highest level"     MHz   1e-6
+    gbw_low       "gain-bandwidth product, lowest level"    MHz   1e-6
+    gbw_mid       "gain-bandwidth product, middle level"    MHz   1e-6
+    gbw_high      "gain-bandwidth product, highest level"   MHz   1e-6
     pole2_low     "second pole, lowest level"               MHz   1e-6
     pole2_mid     "second pole, middle level"               MHz   1e-6
     pole2_high    "second pole, highest level"              MHz   1e-6
     slew_rise     "rising slew rate"                        V/us  1e-6
     slew_fall     "falling slew rate"                       V/us  1e-6
+    gbw_cal       "gain-bandwidth product, calibration mode" MHz  1e-6
     offset        "offset at code 64"                       mV    1e3
     trim_step     "offset change for one code"              mV    1e3
     headroom_low  "output headroom to vss"                  mV    1e3

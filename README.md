@@ -61,7 +61,7 @@ signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up an
 
 ## Use
 
-The tools come with the machine: ngspice 45 with its vlnggen script, Verilator, Magic, Netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in $FLOW_HOME, Tcl 8.6, the SKY130 PDK in $PDK_ROOT and `signoff`, the project's sign-off command. `signoff` is required. gnuplot draws the datasheet's plots. It comes from Debian (gnuplot-nox), and .ci/run installs it when it is missing. Only a run whose last line is SIGNOFF PASS is signed off.
+The tools come with the machine: ngspice 45 with its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in $FLOW_HOME, Tcl 8.6, the SKY130 PDK in $PDK_ROOT and `signoff`, the project's sign-off command. `signoff` is required. gnuplot draws the datasheet's plots. It comes from Debian (gnuplot-nox), and .ci/run installs it when it is missing. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Build the search logic and the three layouts, and calibrate the buffer at typical, printing the trim code, the offsets before and after trim and the calibration time:
 
@@ -71,7 +71,7 @@ Run the tests of the measurement procedures, the bench post-processing and the n
 
     make test
 
-`make flow` places and routes the search logic with the OpenROAD flow into build/flow and prints its slack and violations. `make datasheet` writes doc/datasheet.md, its plots and doc/error_budget.md from the runs in build/signoff (RUN="..." names the run), and CI writes the same files into build/doc from its own run. `make signoff` runs the whole sign-off of the main configuration, and `bash .ci/run` does what CI does: it builds everything, runs the tests and runs every configuration in signoff/ side by side. The rows not met or not built yet are listed in signoff/pending.
+`make logic` runs the self-checking testbench of the search logic in Icarus. `make search-record` calibrates the Verilog-A model over offsets drawn from the untrimmed spread of the last sign-off run in build/signoff and writes doc/search_record.md. `make flow` places and routes the search logic with the OpenROAD flow into build/flow and prints its slack and violations. `make datasheet` writes doc/datasheet.md, its plots and doc/error_budget.md from the runs in build/signoff (RUN="..." names the run), and CI writes the same files into build/doc from its own run. `make signoff` runs the whole sign-off of the main configuration, and `bash .ci/run` does what CI does: it builds everything, runs the tests and runs every configuration in signoff/ side by side. The rows not met or not built yet are listed in signoff/pending.
 
 ## Layout of the repository
 
@@ -79,6 +79,7 @@ Run the tests of the measurement procedures, the bench post-processing and the n
 |---|---|
 | ip | one leaf block a file, and the top level ip/caeladr.spice |
 | rtl | the search logic and its wrapper for ngspice's d_cosim |
+| model | Verilog-A model of the buffer, compiled by OpenVAF (`make model`) |
 | benches | ngspice decks, their Tcl post-processing, and the command benches |
 | tcl | measurement procedures, the ngspice runner of the command benches, the readers of the flow's reports, and the writers of the error budget and the datasheet |
 | flow | OpenROAD flow configuration, SDC and run script of the search logic |
