@@ -63,7 +63,7 @@ datasheet:
 
 # calibrations of the model over the untrimmed spread of the last sign-off run
 search-record: rtl
-	tclsh benches/search_record.tcl $(BUILD)/signoff/caeladr doc/search_record.md 250
+	tclsh benches/search_record.tcl $(BUILD)/signoff/caeladr doc/search_record.md 250 $(if $(RUN),"$(RUN)")
 
 clean:
 	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic $(BUILD)/flow $(BUILD)/caeladr.osdi $(BUILD)/search_record $(BUILD)/doc

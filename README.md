@@ -25,9 +25,9 @@ In drive mode (`cal` low) the amplifier is a unity-gain buffer from `in` to `out
 
 ## Results
 
-The [datasheet](doc/datasheet.md), with its plots, and the [error budget](doc/error_budget.md) are generated from a sign-off run of every configuration by `make datasheet`, and name that run.
+The [datasheet](doc/datasheet.md), with its plots, and the [error budget](doc/error_budget.md) are generated from a sign-off run of every configuration by `make datasheet`, and name that run. The [search record](doc/search_record.md) calibrates the Verilog-A model 1000 times over the untrimmed spread of the same run.
 
-Figures from the `signoff run signoff/caeladr.toml` of the last CI run (`bash .ci/run` in a fresh clone), at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the rows in signoff/pending are not built or not met yet.
+Figures from the `signoff run signoff/caeladr.toml` of the CI run of 2026-12-20 (`bash .ci/run` in a fresh clone with an empty HOME), at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF PASS. What stays open is listed in signoff/pending: the CPU budgets and the transresistance row of the summing stage alone.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
@@ -42,9 +42,11 @@ Figures from the `signoff run signoff/caeladr.toml` of the last CI run (`bash .c
 | start-up after 100 ns and 100 us supply ramps | at most 10 us | 1.72 us | ss_cold | extracted core |
 | offset shift at -20 C and 105 C after trim at 27 C (stretch) | at most 1 mV | 0.69 mV | tt, sample 8 of 8 | extracted core |
 | shift of the offset from its 0.9 V value, inputs 0.15 to 0.65 V (own row) | at most 0.5 mV | 0.24 mV | ff_hot | extracted core |
-| settling of the Verilog-A model against the transistors | within 15 % | not built | | |
-| search logic bench | no failures | not built | | |
-| routed search logic: worst setup and hold slack, route violations | at least 0 ns, none | not yet in a CI run (flow notes) | slow and fast | routed layout |
+| offset at 0.15 V and VDD-0.15 V after the trim at 0.9 V, under mismatch (reported) | none | 2.61 mV largest | tt, 8 samples | extracted core |
+| settling of the Verilog-A model against the transistors, six 0.5 V steps | within 15 % | 12.9 % (4.1 to 12.9) | ss_hot | model against extracted core |
+| phase margin of the model's fitted poles, worst input level (own row) | at least 55 deg | 64.3 deg | ff_hot | model |
+| search logic testbench and reset test in Icarus | no failures | 0 failures | | RTL |
+| routed search logic: worst setup and hold slack, route violations | at least 0 ns, none | 7998 ns, 0.182 ns, 0 | slow and fast library corners, 5 % derate | routed layout |
 
 The transfer bench also reports the trim span and step: +-13.1 to +-15.8 mV and 0.206 to 0.248 mV over the four corners.
 
@@ -52,8 +54,8 @@ The drawn blocks have their own configurations, each with DRC, LVS, extraction a
 
 | Block | Area | Row | Limit | Figures |
 |---|---|---|---|---|
-| trim_dac | 11977 um2 | widest major-carry gap, 64 samples | 0.10 mV (0.42 to 0.51 steps) | 0.25 to 0.34 steps |
-| trim_dac | | sigma of the 63 to 64 gap, 64 samples | 0.025 mV (0.105 to 0.128 steps) | 0.073 to 0.096 steps |
+| trim_dac | 11977 um2 | widest major-carry gap, 64 samples | 0.10 mV (0.40 to 0.49 steps) | 0.25 to 0.34 steps |
+| trim_dac | | sigma of the 63 to 64 gap, 64 samples | 0.025 mV (0.101 to 0.121 steps) | 0.073 to 0.096 steps |
 | input_pairs | 5290 um2 | transconductance at 0.9 V, tt, ss_cold, ff_hot | 0.441 to 0.539 mS | 0.466 to 0.490 mS |
 | summing | 7093 um2 | transresistance to gp, tt, ss_cold, ff_hot | at least 1.35 Mohm | 0.53 (ff_hot, pending) to 12.2 Mohm |
 

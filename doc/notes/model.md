@@ -24,6 +24,19 @@ The gain-bandwidth product and the second pole depend on the input level, becaus
 
 The model bench (`signoff sim signoff/caeladr.toml model --corner CORNER`) simulates the whole transistor circuit, with the drawn blocks from their extracted layouts, in three runs: operating points and AC analyses in drive mode, the step bench's own deck, and a calibration-mode transient in which the code steps across the decision and back. It writes the fitted card to caeladr_model.spice in its run folder, runs the step bench's deck and the calibration transient again on the model, and prints settle_error_pct (the model's worst settling of the six steps against the transistors'), the fitted parameters, and the unity-gain frequency, second pole and phase margin that the model's own poles give at the worst input level (row model_margin, at least 55 deg). The planted fault miller_quarter_model, the p-side Miller capacitor at a quarter of its area, must fail that row.
 
+## Results
+
+From the model bench in the CI run of 2026-12-20 (`signoff run signoff/caeladr.toml`), the transistors on the extracted core and the model with the parameters fitted at the same corner.
+
+| Corner | DC gain (dB) | Transistor settling (ns) | Model settling (ns) | Error (%) | Model's own margin (deg) | gbw_cal (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 88.4 | 116.1 | 125.5 | 8.2 | 73.6 | 470 |
+| ss_cold | 89.7 | 172.9 | 180.0 | 4.1 | 75.2 | 316 |
+| ss_hot | 75.9 | 141.1 | 159.3 | 12.9 | 73.4 | 846 |
+| ff_hot | 87.0 | 117.1 | 108.3 | 7.6 | 64.3 | 3504 |
+
+The largest error is the rise to VDD-0.15 V at ss_hot, where the model's tail follows the 6.3 MHz unity-gain frequency of that level and the transistors settle faster. The calibration-mode rate spreads widely between corners, because it is fitted from one transient whose residues come from the drive-mode trim line and so include the offset change between the modes. The search record (doc/search_record.md) runs 1000 calibrations of the fitted models.
+
 ## Failures met
 
 **Poles fitted at 0.9 V only.** The first model took its poles from 0.9 V and settled in 93 ns at tt against 116 ns for the transistors (20 %). The transistors' unity-gain frequency falls to 8.7 MHz at 1.65 V from 13.6 MHz at 0.9 V, and at 0.15 V the loop is nearly single-pole (89 deg), so the low and high steps settle more slowly than the 0.9 V poles predict. Fix: the gain-bandwidth product and the second pole are fitted at three input levels and interpolated by the input.

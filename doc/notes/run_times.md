@@ -14,7 +14,7 @@ CPU time of one run of each bench on one core, ngspice 45, with the input pairs,
 | drift | 52 s | 60 s |
 | dac_carry (DAC alone) | 5.2 s | none set |
 | flow (OpenROAD, two threads) | 106 s alone (89 s of wall time) | 5 min |
-| model | 137 s at tt with about six runs beside it, 163 to 182 s with nine | 180 s |
+| model | 137 s at tt with about six runs beside it, 169 to 182 s of wall time in CI with about nine runs on eight cores | 180 s |
 | logic (Icarus) | under 1 s | none set |
 
 The model bench spends about 30 s on the operating points and AC analyses, about 100 s on the step bench's deck and about 20 s on the calibration-mode transient of the transistors. The model's own runs take under a second.
@@ -29,14 +29,16 @@ On the schematics the same benches took 22 s (calibrate), 63 to 110 s (loop), 24
 
 ## Configurations
 
-| Configuration | CPU time | Wall time | Run |
+Times from the CI run of 2026-12-20 (`bash .ci/run` in a fresh clone with an empty HOME, every configuration side by side on its share of the eight cores).
+
+| Configuration | Checks | Wall time | Cores |
 |---|---|---|---|
-| caeladr (models, four locked corners, mismatch, two faults) | 112 min | 17.4 min on 8 cores, other runs beside it | `signoff run signoff/caeladr.toml` |
-| crossings (models, seven crossings) | 65 min | 24 min on 8 cores, beside the trim_dac run | `signoff run signoff/crossings.toml` |
-| trim_dac (analog, 64 samples at four corners, one fault) | 22 min | 22 min with `-j 1` | `signoff run -j 1 signoff/trim_dac.toml` |
-| input_pairs (analog, three corners) | 0.4 min | 12 s | `signoff run signoff/input_pairs.toml` |
-| summing (analog, three corners) | 0.4 min | 10 s | `signoff run signoff/summing.toml` |
+| caeladr (models, four locked corners, mismatch, model, logic and flow benches, four faults) | spec 1720 s, faults 696 s | 40.3 min | 4 |
+| crossings (models, seven crossings) | spec 1106 s | 18.5 min | 3 |
+| trim_dac (analog, 64 samples at four corners, one fault) | spec 1332 s | 22.3 min | 1 |
+| input_pairs (analog, three corners) | spec 16 s, DRC 14 s | under 1 min | 1 |
+| summing (analog, three corners) | spec 16 s, DRC 13 s | under 1 min | 1 |
 
-The crossings figure leaves out 16 minutes of a start-up run at fs_hot that stalled before the start-up bench got its 1 fF on every net (bench notes).
+The whole of CI took 40.7 minutes of wall time and 213 CPU-minutes (208.6 user, 4.8 system), against 30 minutes and 150 CPU-minutes. The main configuration on four cores was the last to finish, 18 minutes after the crossings, whose three cores then stood idle. The overrun is listed in signoff/pending (rows cpu_loop_bench, cpu_short_benches and cpu_ci_total).
 
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, eight cores, every configuration side by side on its share of the cores) took 37.2 minutes of wall time and 237 CPU-minutes, against 30 minutes and 150 CPU-minutes. The main configuration on four cores was the last to finish. The overrun is listed in signoff/pending (rows cpu_loop_bench, cpu_short_benches and cpu_ci_total).
+`make search-record` (1000 calibrations of the model, one core) took 8.9 minutes after that run.
