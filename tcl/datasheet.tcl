@@ -327,11 +327,11 @@ The quiescent supply current, DAC included, is [markdown::figure $current] uA at
 
 ## Verilog-A model
 
-The model covers offset against trim code, gain, two poles, slew and rail limits. The model bench fits its parameters to the transistors ($core) at each corner and then runs the step bench on both. The parameters below are as the model bench printed them.
+The model covers offset against trim code, gain, two poles at three input levels, slew, rail limits and the open-loop rate in calibration mode. The model bench fits its parameters to the transistors ($core) at each corner and then runs the step bench's deck and a calibration-mode transient on both. The parameters below are as the model bench printed them.
 
 [markdown::table $model_header $model_rows]
 
-The figures of the model itself follow. The phase margin is computed from the fitted poles at 0.9 V input, and the settling error compares the model's settling time with that of the transistors.
+The figures of the model itself follow. The unity-gain frequency and phase margin are computed from the fitted poles at the worst of the three input levels, and the settling error compares the model's settling time with that of the transistors.
 
 [markdown::table {Corner {Unity gain (MHz)} {Phase margin (deg)} {Settling error (%)}} $model_figures]
 

@@ -131,7 +131,7 @@ These items of the pending list are not rows of a configuration.
 |---|---|
 | cpu_loop_bench | loop bench takes about 190 s a corner on the extracted core against its 30 s budget: every one of its 62 AC analyses needs gmin stepping (R14, three attempts in the bench notes) |
 | cpu_short_benches | on the extracted core step takes about 100 s, startup 50 s and quiescent 36 s against 30 s, and transfer 75 s against 60 s: the drawn blocks extract as 689 device instances against 400 in the schematics |
-| cpu_ci_total | CI takes 37 minutes and 237 CPU-minutes on 8 cores against 30 minutes and 150 CPU-minutes, mostly the loop and calibrate benches on the extracted core |
+| cpu_ci_total | CI takes 41 minutes and 213 CPU-minutes on 8 cores against 30 minutes and 150 CPU-minutes, mostly the loop and calibrate benches on the extracted core and the main configuration on its four cores |
 
 ## Trim, loop gain and settling
 
@@ -173,7 +173,7 @@ The quiescent supply current, DAC included, is 333.3 uA at tt with the input at 
 
 ## Verilog-A model
 
-The model covers offset against trim code, gain, two poles, slew and rail limits. The model bench fits its parameters to the transistors (extracted core) at each corner and then runs the step bench on both. The parameters below are as the model bench printed them.
+The model covers offset against trim code, gain, two poles at three input levels, slew, rail limits and the open-loop rate in calibration mode. The model bench fits its parameters to the transistors (extracted core) at each corner and then runs the step bench's deck and a calibration-mode transient on both. The parameters below are as the model bench printed them.
 
 | Parameter | Meaning | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -195,7 +195,7 @@ The model covers offset against trim code, gain, two poles, slew and rail limits
 | headroom_low | output headroom to vss | mV | 4.500 | 3.549 | 6.001 | 10.57 |
 | headroom_high | output headroom to vdd | mV | 13.32 | 12.59 | 15.25 | 18.56 |
 
-The figures of the model itself follow. The phase margin is computed from the fitted poles at 0.9 V input, and the settling error compares the model's settling time with that of the transistors.
+The figures of the model itself follow. The unity-gain frequency and phase margin are computed from the fitted poles at the worst of the three input levels, and the settling error compares the model's settling time with that of the transistors.
 
 | Corner | Unity gain (MHz) | Phase margin (deg) | Settling error (%) |
 |---|---|---|---|
