@@ -101,16 +101,7 @@ foreach time [list $cal_rise $cal_fall] code [list $code_high $code_low] \
 set gbw_cal [expr {([lindex $rates 0] + [lindex $rates 1]) / 2}]
 
 # the step bench's own deck, once on the transistors and once on the model
-set handle [open [file join $root benches step.sp] r]
-set step_deck [read $handle]
-close $handle
-set include {.include $ROOT/ip/caeladr.spice}
-set instance {xdut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr}
-foreach text [list $include $instance] {
-    if {[string first $text $step_deck] < 0} {
-        error "model: the step deck no longer holds '$text'"
-    }
-}
+set step_deck [model::bench_deck [file join $root benches step.sp]]
 
 proc step_run {name deck} {
     global folder root
@@ -139,8 +130,8 @@ proc step_run {name deck} {
     return $post
 }
 
-set transistor_deck [string map [list $include \
-    ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include $top_level"] $step_deck]
+set transistor_deck [model::swap_in $step_deck \
+    ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include $top_level"]
 set started [clock milliseconds]
 set transistor_post [step_run transistors $transistor_deck]
 puts [format "transistor step run: %.1f s" [expr {([clock milliseconds] - $started) / 1e3}]]
@@ -185,9 +176,7 @@ puts $handle "* fitted at corner $env(SIGNOFF_CORNER)"
 puts $handle $card
 close $handle
 
-set model_deck [string map [list $include ".include $env(SIGNOFF_HEADER)\n$card" \
-    $instance "ndut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr_model" \
-    ".control" ".control\npre_osdi $osdi"] $step_deck]
+set model_deck [model::swap_in $step_deck ".include $env(SIGNOFF_HEADER)" $card $osdi]
 set model_post [step_run model $model_deck]
 set model_settle [dict get [spice::results $model_post {settle_ns}] settle_ns]
 

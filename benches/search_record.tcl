@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] .. tcl record.tcl]
 source [file join [file dirname [info script]] .. tcl spice.tcl]
+source [file join [file dirname [info script]] .. tcl model.tcl]
 
 if {[llength $argv] < 2 || [llength $argv] > 4} {
     puts stderr "usage: tclsh benches/search_record.tcl SIGNOFF_RUN OUTPUT.md ?DRAWS? ?RUN_NAME?"
@@ -16,16 +17,7 @@ set corners {tt ss_cold ss_hot ff_hot}
 set limit 0.6
 
 # the calibration deck, with the model in place of the transistors
-set handle [open [file join $root benches calibrate.sp] r]
-set calibrate [read $handle]
-close $handle
-set include {.include $ROOT/ip/caeladr.spice}
-set instance {xdut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr}
-foreach text [list $include $instance] {
-    if {[string first $text $calibrate] < 0} {
-        error "search record: the calibration deck no longer holds '$text'"
-    }
-}
+set calibrate [model::bench_deck [file join $root benches calibrate.sp]]
 if {![file exists [file join $root build cal_search_cosim.so]]} {
     error "search record: build/cal_search_cosim.so is missing; run make rtl"
 }
@@ -40,14 +32,12 @@ if {[catch {exec openvaf [file join $root model caeladr.va] -o $osdi 2>@1} messa
 # one calibration of the model with its offset moved by shift; returns the
 # calibrate bench's figures, or the reason it failed
 proc calibrate_once {folder header card shift vdd} {
-    global calibrate include instance osdi root
+    global calibrate osdi root
     if {![regexp {offset=(\S+)} $card -> offset]} {
         error "search record: the model card has no offset"
     }
     set card [regsub {offset=\S+} $card "offset=[expr {$offset + $shift}]"]
-    set deck [string map [list $include ".include $header\n$card" \
-        $instance "ndut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr_model" \
-        {$ROOT} $root ".control" ".control\npre_osdi $osdi"] $calibrate]
+    set deck [string map [list {$ROOT} $root] [model::swap_in $calibrate ".include $header" $card $osdi]]
     file mkdir $folder
     set handle [open [file join $folder calibrate.sp] w]
     puts $handle $deck

@@ -233,3 +233,36 @@ proc model::crossing {times values t0 level direction} {
     }
     error "model: no $direction through $level after $t0 s"
 }
+
+# a bench deck of the whole circuit, which must include ip/caeladr.spice and
+# instantiate it as xdut, so that the model can take its place
+proc model::bench_deck {path} {
+    if {![file readable $path]} {
+        error "model: no deck at $path"
+    }
+    set handle [open $path r]
+    set deck [read $handle]
+    close $handle
+    foreach text [list {.include $ROOT/ip/caeladr.spice} \
+            {xdut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr}] {
+        if {[string first $text $deck] < 0} {
+            error "model: $path no longer holds '$text'"
+        }
+    }
+    return $deck
+}
+
+# the deck with the whole circuit replaced: include lines in place of the top
+# level's include, then either the circuit (xdut kept) or the model card with
+# ndut and the compiled model loaded (card and osdi given)
+proc model::swap_in {deck include {card ""} {osdi ""}} {
+    set pairs [list {.include $ROOT/ip/caeladr.spice} $include]
+    if {$card ne ""} {
+        lset pairs 1 "$include\n$card"
+        lappend pairs \
+            {xdut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr} \
+            {ndut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr_model} \
+            .control ".control\npre_osdi $osdi"
+    }
+    string map $pairs $deck
+}

@@ -241,4 +241,33 @@ test crossing-garbled {a garbled sample fails} -body {
     model::crossing {0 1e-6} {0.0 l.5} 0 0.9 rise
 } -returnCodes error -match glob -result {*not a number*}
 
+# bench decks
+
+set whole_deck "title\n.include \$ROOT/ip/caeladr.spice\nvdd vdd 0 1.8\nxdut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr\n.control\ntran 1n 1u\n.endc\n.end"
+
+test bench-deck-read {a deck with the top level and its instance is read whole} -body {
+    expr {[model::bench_deck [makeFile $whole_deck whole.sp]] eq "$whole_deck\n"}
+} -result 1
+
+test bench-deck-no-instance {a deck without the xdut instance fails} -body {
+    model::bench_deck [makeFile [string map {xdut xother} $whole_deck] other.sp]
+} -returnCodes error -match glob -result {*no longer holds 'xdut*}
+
+test bench-deck-missing {a missing deck fails} -body {
+    model::bench_deck [file join [temporaryDirectory] no_deck.sp]
+} -returnCodes error -match glob -result {*no deck*}
+
+test swap-in-circuit {the transistors keep xdut behind the includes given} -body {
+    set deck [model::swap_in $whole_deck ".include a.spice\n.include b.spice"]
+    list [string first {$ROOT} $deck] [string match "*\n.include a.spice\n.include b.spice\nvdd*" $deck] \
+        [string match "*\nxdut vdd 0 *" $deck] [string match "*pre_osdi*" $deck]
+} -result {-1 1 1 0}
+
+test swap-in-model {the model takes the place of xdut, with its card and compiled file} -body {
+    set deck [model::swap_in $whole_deck ".include h.spice" ".model caeladr_model caeladr_va gain=1e4" /tmp/m.osdi]
+    list [string match "*\n.include h.spice\n.model caeladr_model caeladr_va gain=1e4\nvdd*" $deck] \
+        [string match "*\nndut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr_model\n*" $deck] \
+        [string match "*xdut*" $deck] [string match "*\n.control\npre_osdi /tmp/m.osdi\ntran*" $deck]
+} -result {1 1 0 1}
+
 cleanupTests

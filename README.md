@@ -48,9 +48,9 @@ Figures from the `signoff run signoff/caeladr.toml` of the CI run of 2026-12-20 
 | search logic testbench and reset test in Icarus | no failures | 0 failures | | RTL |
 | routed search logic: worst setup and hold slack, route violations | at least 0 ns, none | 7998 ns, 0.182 ns, 0 | slow and fast library corners, 5 % derate | routed layout |
 
-The transfer bench also reports the trim span and step: +-13.1 to +-15.8 mV and 0.206 to 0.248 mV over the four corners.
+In the same run the transfer bench also reports the trim span and step on the extracted core: +-13.1 to +-15.8 mV and 0.206 to 0.248 mV over the four corners.
 
-The drawn blocks have their own configurations, each with DRC, LVS, extraction and rows on the block alone, from `signoff run signoff/CELL.toml` on the extracted layout:
+The drawn blocks have their own configurations, each with DRC, LVS, extraction and rows on the block alone. Figures from `signoff run signoff/CELL.toml` in the same CI run, on the extracted layout:
 
 | Block | Area | Row | Limit | Figures |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The drawn blocks have their own configurations, each with DRC, LVS, extraction a
 | input_pairs | 5290 um2 | transconductance at 0.9 V, tt, ss_cold, ff_hot | 0.441 to 0.539 mS | 0.466 to 0.490 mS |
 | summing | 7093 um2 | transresistance to gp, tt, ss_cold, ff_hot | at least 1.35 Mohm | 0.53 (ff_hot, pending) to 12.2 Mohm |
 
-signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up and offset-shift benches on the extracted core at seven crossings of the process, supply, temperature and passive ranges (ss_cold_rlow, ff_hot_low, ff_cold_rhigh, sf_cold, fs_cold, sf_hot, fs_hot), against the same limits. Its worst figures in `signoff run signoff/crossings.toml`, on the extracted core: residual offset without mismatch 0.190 mV (ff_hot_low), phase margin 55.7 deg (fs_hot), settling 221 ns (sf_cold), start-up 1.84 us (sf_cold) and offset shift 0.37 mV (fs_hot).
+signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up and offset-shift benches on the extracted core at seven crossings of the process, supply, temperature and passive ranges (ss_cold_rlow, ff_hot_low, ff_cold_rhigh, sf_cold, fs_cold, sf_hot, fs_hot), against the same limits. Its worst figures in `signoff run signoff/crossings.toml` of the same CI run, on the extracted core: residual offset without mismatch 0.190 mV (ff_hot_low), phase margin 55.7 deg (fs_hot), settling 221 ns (sf_cold), start-up 1.84 us (sf_cold) and offset shift 0.37 mV (fs_hot).
 
 ## Use
 

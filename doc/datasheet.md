@@ -131,6 +131,7 @@ These items of the pending list are not rows of a configuration.
 |---|---|
 | cpu_loop_bench | loop bench takes about 190 s a corner on the extracted core against its 30 s budget: every one of its 62 AC analyses needs gmin stepping (R14, three attempts in the bench notes) |
 | cpu_short_benches | on the extracted core step takes about 100 s, startup 50 s and quiescent 36 s against 30 s, and transfer 75 s against 60 s: the drawn blocks extract as 689 device instances against 400 in the schematics |
+| cpu_model_bench | model bench takes 169 to 182 s a run on the extracted core against 180 s: about 100 s of it is the step bench's own deck on the transistors, whose time is the cpu_short_benches item |
 | cpu_ci_total | CI takes 41 minutes and 213 CPU-minutes on 8 cores against 30 minutes and 150 CPU-minutes, mostly the loop and calibrate benches on the extracted core and the main configuration on its four cores |
 
 ## Trim, loop gain and settling

@@ -14,10 +14,10 @@ CPU time of one run of each bench on one core, ngspice 45, with the input pairs,
 | drift | 52 s | 60 s |
 | dac_carry (DAC alone) | 5.2 s | none set |
 | flow (OpenROAD, two threads) | 106 s alone (89 s of wall time) | 5 min |
-| model | 137 s at tt with about six runs beside it, 169 to 182 s of wall time in CI with about nine runs on eight cores | 180 s |
+| model | 175 s at tt on an idle machine, 169 to 182 s of wall time in CI with about nine runs on eight cores | 180 s |
 | logic (Icarus) | under 1 s | none set |
 
-The model bench spends about 30 s on the operating points and AC analyses, about 100 s on the step bench's deck and about 20 s on the calibration-mode transient of the transistors. The model's own runs take under a second.
+The model bench spends 30 to 40 s on the operating points and AC analyses, about 100 s on the step bench's deck and about 20 s on the calibration-mode transient of the transistors. The model's own runs take under a second. Its time is therefore set by the step bench's deck, which is over its own budget for the same reason (attempts below), and the bench is listed in signoff/pending at the edge of its 180 s.
 
 Three attempts to bring the step bench toward its budget on the extracted core, each on the step deck at tt on one core with other runs beside it, changed too little:
 
