@@ -107,19 +107,7 @@ proc step_run {name deck} {
     global folder root
     set run [file join $folder $name]
     file mkdir $run
-    set handle [open [file join $run step.sp] w]
-    puts $handle $deck
-    close $handle
-    set here [pwd]
-    cd $run
-    set failed [catch {exec ngspice -b step.sp 2>@1} output]
-    cd $here
-    set handle [open [file join $run step.log] w]
-    puts $handle $output
-    close $handle
-    if {$failed || [spice::failure $output] ne ""} {
-        error "model: the $name step run failed, see [file join $run step.log]"
-    }
+    spice::run $run step $deck {}
     set env_dir $::env(SIGNOFF_DIR)
     set ::env(SIGNOFF_DIR) $run
     try {

@@ -39,15 +39,8 @@ proc calibrate_once {folder header card shift vdd} {
     set card [regsub {offset=\S+} $card "offset=[expr {$offset + $shift}]"]
     set deck [string map [list {$ROOT} $root] [model::swap_in $calibrate ".include $header" $card $osdi]]
     file mkdir $folder
-    set handle [open [file join $folder calibrate.sp] w]
-    puts $handle $deck
-    close $handle
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b calibrate.sp 2>@1} log]
-    cd $here
-    if {$failed || [spice::failure $log] ne ""} {
-        return [list failed "ngspice: [spice::failure $log]"]
+    if {[catch {spice::run $folder calibrate $deck {}} message]} {
+        return [list failed $message]
     }
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_VDD) $vdd
