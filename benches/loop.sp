@@ -17,21 +17,33 @@ rin src in 1k
 vvref vref_src 0 0.9
 rvref vref_src vref 1k
 
-* drive mode levels, code 64
-vcal_t cal_t 0 0
-vcal_b cal_b 0 {vdd}
-vb6 b6 0 {vdd}
-vb6b b6b 0 0
-vb_low b_low 0 0
-vb_high b_high 0 {vdd}
+* drive mode, code 64, through the kit cells of the top level
+vcal cal 0 0
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+xcal_true cal 0 0 vdd vdd cal_t sky130_fd_sc_hd__buf_2
+xcal_comp cal 0 0 vdd vdd cal_b sky130_fd_sc_hd__inv_2
+xtrim6_true trim_high 0 0 vdd vdd b6 sky130_fd_sc_hd__buf_2
+xtrim6_comp trim_high 0 0 vdd vdd b6b sky130_fd_sc_hd__inv_2
+xtrim5_true trim_low 0 0 vdd vdd b5 sky130_fd_sc_hd__buf_2
+xtrim5_comp trim_low 0 0 vdd vdd b5b sky130_fd_sc_hd__inv_2
+xtrim4_true trim_low 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
+xtrim4_comp trim_low 0 0 vdd vdd b4b sky130_fd_sc_hd__inv_2
+xtrim3_true trim_low 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+xtrim3_comp trim_low 0 0 vdd vdd b3b sky130_fd_sc_hd__inv_2
+xtrim2_true trim_low 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xtrim2_comp trim_low 0 0 vdd vdd b2b sky130_fd_sc_hd__inv_2
+xtrim1_true trim_low 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xtrim1_comp trim_low 0 0 vdd vdd b1b sky130_fd_sc_hd__inv_2
+xtrim0_true trim_low 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xtrim0_comp trim_low 0 0 vdd vdd b0b sky130_fd_sc_hd__inv_2
 
 xbias vdd 0 ib_pair ib_dac ib_sump ib_sumn bias
 xswitch vdd 0 in vref fb inp inn sense cal_t cal_b mode_switch
 xpairs vdd 0 inp inn top_p top_m bot_p bot_m ib_pair input_pairs
 xsumming vdd 0 top_p top_m bot_p bot_m gp gn mp mn ib_sump ib_sumn summing
 xoutput vdd 0 gp gn out mp mn cal_t cal_b output_stage
-xdac vdd 0 b6 b_low b_low b_low b_low b_low b_low b6b b_high b_high b_high b_high b_high b_high
-+ cal_t cal_b ib_dac bot_p bot_m trim_dac
+xdac vdd 0 b6 b5 b4 b3 b2 b1 b0 b6b b5b b4b b3b b2b b1b b0b cal_t cal_b ib_dac bot_p bot_m trim_dac
 xsense sense 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_2
 
 * wire loads as in the top level

@@ -5,8 +5,9 @@ caeladr quiescent supply current
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 
-* input and reference through the source impedance
-vin src 0 0.9
+* input and reference through the source impedance. The input holds 0.9 V
+* for the supply current, then visits 0.3 V and vdd-0.3 V for the output stage.
+vin src 0 pwl(0 0.9 20u 0.9 20.001u 0.3 26u 0.3 26.001u {vdd-0.3})
 rin src in 1k
 vvref vref_src 0 0.9
 rvref vref_src vref 1k
@@ -30,9 +31,12 @@ xrload out mid 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdd)
-tran 10n 20u
+save i(vdd) @m.xdut.xoutput.xop.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xoutput.xon.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 10n 32u
 let supply = -i(vdd)
-wrdata quiescent.txt supply
+let output_p = @m.xdut.xoutput.xop.msky130_fd_pr__pfet_01v8_lvt[id]
+let output_n = @m.xdut.xoutput.xon.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata quiescent.txt supply output_p output_n
 .endc
 .end

@@ -114,6 +114,19 @@ proc measure::worst_min {values} {
     return $worst
 }
 
+# largest relative departure of the values from a reference, as a magnitude
+proc measure::worst_spread {reference values} {
+    set reference [number $reference "reference"]
+    if {$reference == 0} {
+        error "measure: a spread from a zero reference has no meaning"
+    }
+    set worst 0.0
+    foreach value [numbers $values "list to pick from"] {
+        set worst [expr {max($worst, abs($value / $reference - 1.0))}]
+    }
+    return $worst
+}
+
 # waveforms
 
 # time-weighted mean of y over [t0, t1], trapezoidal, with linear interpolation
@@ -340,6 +353,44 @@ proc measure::probe_gain {v1 i2} {
     set denominator [list [expr {[lindex $tv 0] + [lindex $ti 0] + 2.0}] \
                           [expr {[lindex $tv 1] + [lindex $ti 1]}]]
     return [cdiv $numerator $denominator]
+}
+
+# magnitude in dB of a gain given as frequencies and {re im} pairs, at
+# frequency f, interpolated in log frequency and dB between the two points
+# around it. f must lie on the axis.
+proc measure::gain_db_at {frequencies gains f} {
+    set frequencies [numbers $frequencies "frequency axis"]
+    same_length $frequencies $gains "frequency axis and gain"
+    set f [number $f "frequency"]
+    set decibels {}
+    foreach g $gains {
+        if {[llength $g] != 2} {
+            error "measure: gain '$g' is not a pair of real and imaginary parts"
+        }
+        lassign $g re im
+        set magnitude [expr {hypot([number $re "gain"], [number $im "gain"])}]
+        if {$magnitude <= 0} {
+            error "measure: gain is zero, which has no level in dB"
+        }
+        lappend decibels [expr {20 * log10($magnitude)}]
+    }
+    if {$f <= 0 || $f < [lindex $frequencies 0] || $f > [lindex $frequencies end]} {
+        error "measure: frequency $f is outside the axis"
+    }
+    for {set i 0} {$i < [llength $frequencies]} {incr i} {
+        set fb [lindex $frequencies $i]
+        if {$fb >= $f} {
+            if {$i == 0 || $fb == $f} {
+                return [lindex $decibels $i]
+            }
+            set fa [lindex $frequencies [expr {$i - 1}]]
+            set da [lindex $decibels [expr {$i - 1}]]
+            set db [lindex $decibels $i]
+            set share [expr {log($f / $fa) / log($fb / $fa)}]
+            return [expr {$da + $share * ($db - $da)}]
+        }
+    }
+    error "measure: frequency $f is outside the axis"
 }
 
 # unity-gain frequency and phase margin of a loop gain given as frequencies and

@@ -41,17 +41,64 @@ proc post {script dir vdd} {
 
 # quiescent
 
-test quiescent-mean {the supply current is the mean of the last 2 us} -body {
-    set dir [makeDirectory quiescent]
+# supply and output-stage currents over the deck's three input levels: 0.9 V
+# to 20 us, 0.3 V to 26 us and vdd-0.3 V to 32 us
+proc quiescent_rows {low high} {
     set rows {}
-    for {set k 0} {$k <= 200} {incr k} {
+    for {set k 0} {$k <= 320} {incr k} {
         set t [expr {$k * 0.1e-6}]
-        lappend rows [list $t [expr {$t < 18e-6 ? 300e-6 : 340e-6}]]
+        set supply [expr {$k < 180 ? 300e-6 : 340e-6}]
+        if {$k <= 200} {
+            set p 160e-6; set n 160e-6
+        } elseif {$k <= 260} {
+            set p $low; set n [expr {$low + 60e-6}]
+        } else {
+            set p [expr {$high + 60e-6}]; set n $high
+        }
+        lappend rows [list $t $supply $p $n]
     }
-    write_table $dir quiescent.txt {time supply} $rows
+    return $rows
+}
+
+test quiescent-mean {the supply current is the mean of 18 to 20 us} -body {
+    set dir [makeDirectory quiescent]
+    write_table $dir quiescent.txt {time supply output_p output_n} [quiescent_rows 150e-6 140e-6]
     near [dict get [post quiescent_post.tcl $dir 1.8] supply_ua] 340 0.5
 } -result 1
 
+test quiescent-output {the output current of each level is the smaller device current} -body {
+    set dir [makeDirectory quiescent_output]
+    write_table $dir quiescent.txt {time supply output_p output_n} [quiescent_rows 120e-6 140e-6]
+    set figures [post quiescent_post.tcl $dir 1.8]
+    list [near [dict get $figures output_mid_ua] 160 0.5] [near [dict get $figures output_low_ua] 120 0.5] \
+        [near [dict get $figures output_high_ua] 140 0.5] [near [dict get $figures output_spread_pct] 25 0.3]
+} -result {1 1 1 1}
+
+test quiescent-spread-either-end {the larger departure is found at either end} -body {
+    set results {}
+    foreach {low high} {150e-6 200e-6 200e-6 150e-6} {
+        set dir [makeDirectory quiescent_spread_$low]
+        write_table $dir quiescent.txt {time supply output_p output_n} [quiescent_rows $low $high]
+        lappend results [near [dict get [post quiescent_post.tcl $dir 1.8] output_spread_pct] 25 0.3]
+    }
+    set results
+} -result {1 1}
+
+test quiescent-short-record {a record that stops before the last level fails} -body {
+    set dir [makeDirectory quiescent_short]
+    write_table $dir quiescent.txt {time supply output_p output_n} [lrange [quiescent_rows 150e-6 150e-6] 0 250]
+    post quiescent_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*outside the record*}
+
+test quiescent-no-device-column {a table without the output devices fails} -body {
+    set dir [makeDirectory quiescent_columns]
+    set rows {}
+    foreach row [quiescent_rows 150e-6 150e-6] {
+        lappend rows [lrange $row 0 1]
+    }
+    write_table $dir quiescent.txt {time supply} $rows
+    post quiescent_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*no column output_p*}
 test quiescent-missing {a missing table fails} -body {
     post quiescent_post.tcl [makeDirectory quiescent_empty] 1.8
 } -returnCodes error -match glob -result {*no table*}
@@ -204,14 +251,14 @@ test calibrate-second-search {a search that starts again fails} -body {
 
 # probe records of a loop with gain a0 / (1 + s/p1) / (1 + s/p2), 100 Ohm
 # source and 10 kOhm load, as the deck writes them
-proc probe_files {dir k p2} {
+proc probe_files {dir k p2 {a0 1e5}} {
     set zo 100.0
     set zl 1e4
     set rows_v {}
     set rows_i {}
     for {set n 0} {$n <= 80} {incr n} {
         set f [expr {10 ** (1 + $n * 0.1)}]
-        set a [measure::cdiv [list 1e5 0] [measure::cmul [list 1 [expr {$f / 100.0}]] [list 1 [expr {$f / $p2}]]]]
+        set a [measure::cdiv [list $a0 0] [measure::cmul [list 1 [expr {$f / 100.0}]] [list 1 [expr {$f / $p2}]]]]
         set one_plus [list [expr {1 + [lindex $a 0]}] [lindex $a 1]]
         set denominator [list [expr {$zo + $zl * [lindex $one_plus 0]}] [expr {$zl * [lindex $one_plus 1]}]]
         set v1 [measure::cdiv [list [expr {-$zl}] 0] $denominator]
@@ -257,6 +304,28 @@ test loop-worst {the worst margin over the levels is reported} -body {
     lassign [measure::loop_margins [measure::column $voltage frequency] $gains] ugf margin
     list [near [dict get $figures pm_deg] $margin 0.01] [expr {$margin < 70}]
 } -result {1 1}
+
+# loop gain at 10 Hz of the record with dc gain a0, pole at 100 Hz, through
+# the 100 Ohm into 10 kOhm divider
+proc probe_gain_db {a0} {
+    expr {20 * log10($a0 * 1e4 / (1e4 + 100.0) / hypot(1, 0.1))}
+}
+
+test loop-gain-ends {the lower loop gain of the two ends is reported, either end} -body {
+    set results {}
+    foreach {low high} {1e3 1e4 1e4 1e3} {
+        set dir [makeDirectory loop_gain_$low]
+        set count [loop_levels 1.62]
+        for {set k 0} {$k < $count} {incr k} {
+            set a0 [expr {$k == 0 ? $low : ($k == $count - 1 ? $high : ($k == 15 ? 3e4 : 1e5))}]
+            probe_files $dir $k 1e8 $a0
+        }
+        set figures [post loop_post.tcl $dir 1.62]
+        lappend results [near [dict get $figures gain_ends_db] [probe_gain_db 1e3] 0.05] \
+            [near [dict get $figures gain_mid_db] [probe_gain_db 3e4] 0.05]
+    }
+    set results
+} -result {1 1 1 1}
 
 test loop-missing-level {a level without its record fails} -body {
     set dir [makeDirectory loop_missing]

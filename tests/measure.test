@@ -312,4 +312,54 @@ test margins-low-start {a loop that starts below unity fails} -body {
     measure::loop_margins {1 10} {{0.5 0} {0.1 0}}
 } -returnCodes error -match glob -result {*below 1*}
 
+test gain-at-first-point {the gain at the first frequency of a known loop} -body {
+    # dominant pole at 10 Hz and 1e6 at dc, so 3 dB below 120 dB at 10 Hz
+    lassign [two_pole 10 10e6 20e6] f g
+    near [measure::gain_db_at $f $g 10] [expr {120 - 10 * log10(2)}] 0.01
+} -result 1
+
+test gain-between-points {the gain between two points of the axis} -body {
+    # 100 Hz falls between points, where the pole gives 1e6 / hypot(1, 10)
+    lassign [two_pole 10 10e6 20e6] f g
+    near [measure::gain_db_at $f $g 100] [expr {120 - 10 * log10(101)}] 0.05
+} -result 1
+
+test gain-scales {twice the loop gain reads 6 dB more} -body {
+    lassign [two_pole 10 10e6 20e6] f g
+    set doubled {}
+    foreach pair $g {
+        lappend doubled [list [expr {2 * [lindex $pair 0]}] [expr {2 * [lindex $pair 1]}]]
+    }
+    near [expr {[measure::gain_db_at $f $doubled 10] - [measure::gain_db_at $f $g 10]}] 6.02 0.01
+} -result 1
+
+test gain-outside-axis {a frequency below the axis fails} -body {
+    lassign [two_pole 10 10e6 20e6] f g
+    measure::gain_db_at $f $g 1
+} -returnCodes error -match glob -result {*outside the axis*}
+
+test gain-garbled {a garbled gain fails} -body {
+    measure::gain_db_at {10 100} {{1 0} {x 0}} 10
+} -returnCodes error -match glob -result {*not a number*}
+
+test gain-short-pair {a gain without its imaginary part fails} -body {
+    measure::gain_db_at {10 100} {{1 0} 5} 10
+} -returnCodes error -match glob -result {*not a pair*}
+
+test spread-known {the largest relative departure from a reference} -body {
+    near [measure::worst_spread 100 {80 110}] 0.2 1e-9
+} -result 1
+
+test spread-either-order {the larger departure is found in either order} -body {
+    list [near [measure::worst_spread 100 {130 90}] 0.3 1e-9] [near [measure::worst_spread 100 {90 130}] 0.3 1e-9]
+} -result {1 1}
+
+test spread-zero-reference {a zero reference fails} -body {
+    measure::worst_spread 0 {1 2}
+} -returnCodes error -match glob -result {*zero reference*}
+
+test spread-garbled {a garbled value fails} -body {
+    measure::worst_spread 100 {90 abc}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
