@@ -1,35 +1,40 @@
 # finger width and length (um), fingers of each device or unit
 set top_w 14
 set top_l 3
-set top_fingers 6
-set casp_w 5
+set top_fingers 12
+set casp_w 7.5
 set casp_l 1
 set casp_fingers 2
-set mirror_w 6
+set mirror_w 12
 set mirror_l 2
 set mirror_fingers 2
-set casn_w 4
+set casn_w 6
 set casn_l 1
 set casn_fingers 2
 set abp_w 2
 set abp_l 0.35
 set abn_w 1
 set abn_l 0.35
-set float_p_units 16
+set float_p_units 48
 set float_n_units 2
-set ab_units 18
+set ab_units 24
+set stack_p_units 29
+set stack_n_units 33
 set stack_p_w 4
 set stack_p_l 0.5
 set stack_n_w 4
 set stack_n_l 0.35
-set bias_p_w 8
+set bias_p_w 16
 set bias_p_l 3
 set bias_n_w 8
 set bias_n_l 2
-set casbias_p_w 0.42
-set casbias_p_l 2
-set casbias_n_w 0.42
-set casbias_n_l 4.5
+set casbias_p_w 8
+set casbias_p_l 1
+set casbias_n_w 2
+set casbias_n_l 1
+set shift_w 0.35
+set shift_p_l 28
+set shift_n_l 36
 set miller_w 1.41
 set miller_l 2
 
@@ -37,7 +42,7 @@ set miller_l 2
 set spine_x [dict create \
     vdd -24 vss -24 ib_sump -22 top_m -20 top_p -18 cascode_p -16 \
     cascode_n -14 ab_gate_n -12 stack_p -10 stack_n -10 ab_gate_p -8 \
-    float_top -4 gp -2 gn 0 float_bot 2 bot_m 4 bot_p 6]
+    shift_p -6 float_top -4 gp -2 gn 0 float_bot 2 bot_m 4 bot_p 6 shift_n 8]
 
 # diffusion, contact, gate, tap and tap contact of each kind
 set kinds [dict create \
@@ -235,7 +240,9 @@ proc row {y rail order islands} {
     }
 
     set tap_y [expr {$top + 0.9}]
-    tap [lindex $islands 0 0] $left $right $tap_y $rail
+    # the tap runs past the diffusion so that the far corners of a wide row
+    # stay within the latch-up distance
+    tap [lindex $islands 0 0] [expr {$left - 0.3}] [expr {$right + 0.3}] $tap_y $rail
     return [list [expr {$tap_y + 0.41}] $left $right $diffusion]
 }
 
@@ -337,9 +344,10 @@ if {[catch {
     box values 0 0 0 0
 
     # bias, cascode bias and stack of the n side
-    place vss {ab_gate_p cascode_p cascode_n stack_n ib_sumn vss} [list \
-        [list n $bias_n_w $bias_n_l ib_sumn {ib_sumn vss ab_gate_p vss cascode_p} {}] \
-        [list nlvt $casbias_n_w $casbias_n_l cascode_n {vss cascode_n} {}] \
+    place vss {ab_gate_p shift_p cascode_n shift_n stack_n ib_sumn vss} [list \
+        [list n $bias_n_w $bias_n_l ib_sumn [list ib_sumn vss \
+            {*}[lrepeat 3 ab_gate_p vss] cascode_n vss shift_p vss shift_p] {}] \
+        [list nlvt $casbias_n_w $casbias_n_l shift_n {stack_n shift_n} {}] \
         [list nlvt $stack_n_w $stack_n_l stack_n {vss stack_n} {}]]
 
     # bottom mirror, ABBA over two rows
@@ -369,15 +377,39 @@ if {[catch {
     pin mn m1 [expr {$xn - 0.5}] $low [expr {$xn + 0.5}] $high
     set y [expr {$centre + $body + 2.16 + 0.8}]
 
+    # shift resistors, bottoms aligned. the lower heads of each pair are
+    # joined on metal1, the upper heads reach their spines on their own straps
+    set bottom [expr {$y + 0.8}]
+    set lower_high 0
+    foreach {name x l lower upper track} [list \
+            rp1 -12 $shift_p_l shift_mid_p cascode_p 0.5 \
+            rp2 -9.5 $shift_p_l shift_mid_p shift_p 1.3 \
+            rn1 9.5 $shift_n_l shift_mid_n shift_n 0.5 \
+            rn2 12 $shift_n_l shift_mid_n cascode_n 1.3] {
+        set half_body [expr {($l - 0.16) / 2.0}]
+        set middle [expr {$bottom + 2.16 + $half_body}]
+        resistor $x $middle $shift_w $l
+        set head [expr {$middle + $half_body}]
+        set strap_y [expr {$head + $track}]
+        rect m1 [expr {$x - 0.2}] [expr {$strap_y - 0.2}] [expr {$x + 0.2}] [expr {$strap_y + 0.2}]
+        strap $upper $strap_y [list [list $upper $x $strap_y]]
+        set top_end [expr {$head + 2.16}]
+        set y_end($name) $top_end
+    }
+    foreach {left right} {-12 -9.5 9.5 12} {
+        rect m1 [expr {$left - 0.12}] [expr {$bottom + 0.6}] [expr {$right + 0.12}] [expr {$bottom + 1.2}]
+    }
+    set y [expr {max($y_end(rn1), $y_end(rp1)) + 0.8}]
+
     # class-ab control, floating source and stack of the n side
     place vss {gp gn float_top float_bot stack_n ab_gate_n} [list \
-        [list nlvt $abn_w $abn_l ab_gate_n {stack_n ab_gate_n} {}] \
+        [list nlvt $abn_w $abn_l ab_gate_n [alternate $stack_n_units stack_n ab_gate_n] {}] \
         [list nlvt $abn_w $abn_l ab_gate_n [alternate $float_n_units float_top float_bot] {}] \
         [list nlvt $abn_w $abn_l ab_gate_n [alternate $ab_units gp gn] {}]]
 
     # class-ab control, floating source and stack of the p side
     place vdd {gp gn float_top float_bot ab_gate_p stack_p} [list \
-        [list plvt $abp_w $abp_l ab_gate_p {stack_p ab_gate_p} {}] \
+        [list plvt $abp_w $abp_l ab_gate_p [alternate $stack_p_units stack_p ab_gate_p] {}] \
         [list plvt $abp_w $abp_l ab_gate_p [alternate $float_p_units float_top float_bot] {}] \
         [list plvt $abp_w $abp_l ab_gate_p [alternate $ab_units gp gn] {}]]
     set well_bottom [expr {$diffusion - 1.0}]
@@ -386,6 +418,12 @@ if {[catch {
     place vdd {top_m gp cascode_p top_p float_top} \
         [cascode_row plvt $casp_w $casp_l cascode_p $casp_fingers 4 top_m float_top top_p gp]
 
+    # the top-source rows are wider than the cascode row below, so their far
+    # corners get a well tap of their own under the first row
+    set reach [expr {($top_l + 0.29) * ($top_fingers + 1) + 0.5}]
+    tap plvt [expr {-$reach}] $reach [expr {$y + 0.05}] vdd
+    set y [expr {$y + 0.71}]
+
     # top current sources, ABBA over two rows
     place vdd {top_m vdd top_p ib_sump} [list \
         [quad_row plvt $top_w $top_l ib_sump $top_fingers vdd top_p top_m]]
@@ -393,9 +431,10 @@ if {[catch {
         [quad_row plvt $top_w $top_l ib_sump $top_fingers vdd top_m top_p]]
 
     # bias, cascode bias and stack of the p side
-    place vdd {ab_gate_n cascode_n cascode_p stack_p ib_sump vdd} [list \
-        [list plvt $bias_p_w $bias_p_l ib_sump {ib_sump vdd ab_gate_n vdd cascode_n} {}] \
-        [list plvt $casbias_p_w $casbias_p_l cascode_p {vdd cascode_p} {}] \
+    place vdd {ab_gate_n shift_n cascode_p shift_p stack_p ib_sump vdd} [list \
+        [list plvt $bias_p_w $bias_p_l ib_sump {ib_sump vdd cascode_p vdd shift_n vdd shift_n} {}] \
+        [list plvt $bias_p_w $bias_p_l ib_sump [list {*}[lrepeat 4 ab_gate_n vdd]] {}] \
+        [list plvt $casbias_p_w $casbias_p_l shift_p {stack_p shift_p} {}] \
         [list plvt $stack_p_w $stack_p_l stack_p {vdd stack_p} {}]]
 
     # n-well over the p rows
