@@ -8,19 +8,20 @@ The block is a stack of rows, each centred on the same axis. A row holds diffusi
 
 | Row, bottom to top | Devices | Fingers | Arrangement |
 |---|---|---|---|
-| n bias | xbn0, xbn1, xbn2, xcn, xsn1 | W 8 L 2, W 0.42 L 4.5, W 4 L 0.35 | one island each for the mirror, the cascode bias and the stack |
-| bottom mirror, two rows | xmn1, xmn2 | half-devices of two W 6 um, L 2 um fingers | ABBA over two rows, one dummy gate at each end of a row |
-| bottom cascodes | xmn3, xmn4 | units of two W 4 um, L 1 um fingers | ABBA ABBA, touching units of one device in one island |
+| n bias | xbn0 to xbn3, xcn, xsn1 | W 8 L 2, W 2 L 1, W 4 L 0.35 | one island of the mirror's twelve fingers, the cascode-bias replica and the stack |
+| bottom mirror, two rows | xmn1, xmn2 | half-devices of two W 12 um, L 2 um fingers | ABBA over two rows, one dummy gate at each end of a row |
+| bottom cascodes | xmn3, xmn4 | units of two W 6 um, L 1 um fingers | ABBA ABBA, touching units of one device in one island |
 | Miller return | xrmp, xrmn | W 1.41 um, L 2 um | side by side, gp and gn on two straps at the upper heads |
-| n class-AB | xsn2, xfsn, xabn | W 1 um, L 0.35 um units | unit arrays under one gate bar |
-| p class-AB | xsp2, xfsp, xabp | W 2 um, L 0.35 um units | unit arrays under one gate bar |
-| top cascodes | xmp3, xmp4 | units of two W 5 um, L 1 um fingers | ABBA repeated four times |
-| top sources, two rows | xmp1, xmp2 | half-devices of six W 14 um, L 3 um fingers | ABBA over two rows, one dummy gate at each end of a row |
-| p bias | xbp0, xbp1, xbp2, xcp, xsp1 | W 8 L 3, W 0.42 L 2, W 4 L 0.5 | one island each for the mirror, the cascode bias and the stack |
+| shift resistors | xrp1, xrp2, xrn1, xrn2 | W 0.35 um, L 28 um (p) and 36 um (n) | two pairs, lower heads joined on metal1, upper heads on their own straps |
+| n class-AB | xsn2, xfsn, xabn | 33, 2 and 24 units of W 1 um, L 0.35 um | unit arrays under one gate bar |
+| p class-AB | xsp2, xfsp, xabp | 29, 48 and 24 units of W 2 um, L 0.35 um | unit arrays under one gate bar |
+| top cascodes | xmp3, xmp4 | units of two W 7.5 um, L 1 um fingers | ABBA repeated four times |
+| top sources, two rows | xmp1, xmp2 | half-devices of twelve W 14 um, L 3 um fingers | ABBA over two rows, one dummy gate at each end of a row, an extra well tap under the first row |
+| p bias | xbp0 to xbp3, xcp, xsp1 | W 16 L 3, W 8 L 1, W 4 L 0.5 | two mirror islands under one bar, the cascode-bias replica and the stack |
 
 The n-well covers the five p rows. A dummy gate shares the diffusion of the row's end, and its poly is contacted underneath to the rail strips on both of its sides, so source, drain and gate are all vdd (or vss) and LVS drops it. The eight dummies are the only devices that LVS leaves out.
 
-The straps are 0.3 um wide on a 0.8 um pitch, and islands under one bar are 0.8 um apart. In the top rows the vdd strap lies between the top_m and top_p straps. The spines are 0.4 um wide (1 um for vdd and vss).
+Every row's tap runs 0.3 um past its diffusion, so that the far corners of the wide rows stay within the 15 um latch-up distance. The straps are 0.3 um wide on a 0.8 um pitch, and islands under one bar are 0.8 um apart. In the top rows the vdd strap lies between the top_m and top_p straps. The spines are 0.4 um wide (1 um for vdd and vss).
 
 | Port | Layer | Where |
 |---|---|---|
@@ -34,21 +35,22 @@ The straps are 0.3 um wide on a 0.8 um pitch, and islands under one bar are 0.8 
 
 ## Own row
 
-benches/summing_gain.sp loads the block with ip/output_stage.spice in drive mode and with the converter load of the other benches (5 pF of cap_mim_m3_1 and 10 kOhm of res_high_po to vdd/2). Ideal sources stand for the bias block (2 uA on ib_sump and ib_sumn) and for the input pairs' drain currents at 0.9 V and tt (22 uA drawn from each top node, 0.2 uA into each bottom node). An ideal transconductor of 0.5 mS holds out at 0.9 V through a low-pass near 1e-10 Hz, so the loop is open at 1 Hz, where a differential AC current of 1 A is applied, half leaving top_p and half entering top_m. The bench prints the transresistance to gp (rt_mohm) and to gn (rt_gn_mohm) and the output stage's gain from gp to out (output_gain).
+benches/summing_gain.sp builds the whole amplifier from its blocks as a unity-gain follower at 0.9 V with code 64 and the converter load, and drives the mode and trim lines through the kit's buf_2 and inv_2 cells as the top level does. Zero-volt meters sit between the input pairs' drains and the summing nodes. An AC input of 1 V at 1 Hz through 1 kOhm gives a small differential error at the pairs, and the bench divides v(gp) and v(gn) by the differential current that the meters read (the current out of top_p less that out of top_m, plus the current into bot_m less that into bot_p). It prints rt_mohm (to gp), rt_gn_mohm (to gn) and output_gain (gp to out).
 
-The open-loop gain budget at mid-range is 80 dB. Divided by the input transconductance at 0.9 V (0.5 mS at tt) and by the output stage's gain of 14.8 with the load at tt, it gives the row's limit of 1.35 Mohm.
+The open-loop gain budget at mid-range is 80 dB. Divided by the input transconductance at 0.9 V (0.5 mS at tt) and by the output stage's gain of 14.8 with the load at tt, it gives the limit of 1.35 Mohm for both rows.
 
-| Corner | rt_mohm (extracted, `signoff run signoff/summing.toml`) |
-|---|---|
-| tt | 6.58 |
-| ss_cold | 12.24 |
-| ff_hot | 0.526 |
+| Corner | rt_mohm | rt_gn_mohm |
+|---|---|---|
+| tt | 10.63 | 6.50 |
+| ss_cold | 10.96 | 4.36 |
+| ss_hot | 14.44 | 5.13 |
+| ff_hot | 4.85 | 1.67 |
 
-The row is missed at ff_hot (see below). The ideal sources leave out the output conductance of the input pairs and of the DAC, so the bench reads more gain than the whole amplifier. At tt the product of 0.5 mS, the transresistance and 14.8 is about 94 dB, while the loop bench's loop gain at 10 Hz and 0.9 V is 87 dB on the schematic.
+The figures are from the extracted netlist (`signoff run signoff/summing.toml -j 2 --out build/s-sum`).
 
 ## Results
 
-`signoff run signoff/summing.toml` gives DRC clean in KLayout and in Magic's full rules, LVS matched, extraction passed, and a block area of 7093.2 um². Its CPU time is about 20 s. Mismatch was not simulated, and the crossings were not run.
+`signoff run signoff/summing.toml -j 2 --out build/s-sum` gives DRC clean in KLayout and in Magic's full rules, LVS matched, extraction passed, and a block area of 17936 um². Mismatch was not simulated, and the crossings were not run. The cascodes still have no dummies, so their end fingers are unbalanced as before.
 
 The whole amplifier's phase margin and settling on the extracted core are in the results table of the README.
 
@@ -79,7 +81,11 @@ Most of the extracted capacitance lies between a drain or source strip and the n
 
 **Phase margin at ff_hot after the sizes changed.** The layout was first drawn with the top cascodes at W 160 um, which gave 52.8 deg at ff_hot on the extracted netlist and 53.1 deg on the schematic. With the cascodes back at W 80 um and the Miller-return resistors at L 2 um, the script's finger width of the cascodes is 5 um and its resistor length 2 um, and the margin is met again (see the results table of the README).
 
-**Top cascode in triode at ff_hot (not fixed).** At ff_hot gp sits 0.51 V below vdd, which is all the output pfet needs at 105 C, while top_p sits 0.46 V below vdd. The cascode xmp4 then has a drain-source voltage of 0.04 V, the transresistance falls to 0.53 Mohm against the 1.35 Mohm of the row, and the row is missed at ff_hot. The whole amplifier shows the same loss: the loop bench's loop gain at 10 Hz and 0.9 V is 87 dB at tt, 88 dB at ss_cold and 64 dB at ff_hot on the schematic. Three attempts, each with `signoff sim signoff/summing.toml summing_gain --schematic` at ff_hot, tt and ss_cold and the whole circuit's step bench at (sf, 1.62 V, -20 C):
+**Latch-up distance on the wide top rows.** With the top sources at twelve fingers a half-device, the far bottom corners of the first top-source row lay just over 15 um from the nearest n-tap (LU.3). The taps now run past the diffusion, and a tap row sits under the first top-source row.
+
+**Strap via on a narrow resistor head.** A via1 on the 0.25 um metal1 of a W 0.35 um resistor head lacked enclosure (via.5a). Each strap via on a shift resistor gets its own 0.4 um metal1 pad.
+
+**Top cascode in triode at ff_hot (fixed by the cascode bias of the summing notes).** At ff_hot gp sits 0.51 V below vdd, which is all the output pfet needs at 105 C, while top_p sits 0.46 V below vdd. The cascode xmp4 then has a drain-source voltage of 0.04 V, the transresistance falls to 0.53 Mohm against the 1.35 Mohm of the row, and the row is missed at ff_hot. The whole amplifier shows the same loss: the loop bench's loop gain at 10 Hz and 0.9 V is 87 dB at tt, 88 dB at ss_cold and 64 dB at ff_hot on the schematic. Three attempts, each with `signoff sim signoff/summing.toml summing_gain --schematic` at ff_hot, tt and ss_cold and the whole circuit's step bench at (sf, 1.62 V, -20 C):
 
 1. The top cascode bias xcp back at L 1.3 um, which raises cascode_p: 1.29 Mohm at ff_hot, still short, and it undoes the fix of the offset across the input range (design notes on the offset across the input range).
 2. The output pfet and its stack replica xsp1 at L 0.7 um, which lowers gp: 1.49 Mohm at ff_hot and 60.0 deg of phase margin there, but the weaker pfet settles in 294 ns at (sf, 1.62 V, -20 C) against the 250 ns row.

@@ -6,7 +6,11 @@ The regular pfet_01v8 has a threshold of 0.9 to 1.1 V at lengths of 0.5 um and m
 
 The first topology had a cascoded pfet mirror on top, so that the floating current source set every branch current. Its replica stacks used narrow devices (W 0.8 um) against a wide mirror (W 8 um). They fell into different model bins, the replica gate voltage came out 0.18 V low, and the nfet half of the floating source turned off while the output current rose to 295 uA. Replicas now share width and length with the device they copy, and larger devices are made of units with m. The mirror-on-top topology was dropped as well, because at 1.62 V its input device must sit in weak inversion, where its gm multiplies the lvt pfet mismatch (10.9 mV um) into more offset than the budget allows. Fixed, long top sources only need their drain-source saturation voltage, so they run at a low gm per current.
 
-The bottom cascode bias was too low. A short lvt diode put bot_p and bot_m at 0.04 V and left the mirror in triode. The bias diode is now long and narrow (W 0.42 um, L 4.5 um), which puts the bottom nodes at 0.32 to 0.43 V over the corners.
+The bottom cascode bias was too low. A short lvt diode put bot_p and bot_m at 0.04 V and left the mirror in triode. A long and narrow diode (W 0.42 um, L 4.5 um) then put the bottom nodes at 0.32 to 0.43 V over the corners, which is too high at ff_hot (see the cascode bias below).
+
+The cascode gates followed diodes referred to the rails, while the output gates that the cascodes feed sit one output-device gate voltage from the rails, and that voltage is only 0.56 V at ff_hot. At ff_hot and 0.9 V xmp4 kept 0.07 V and xmn3 0.10 V. The cascode gates now follow the class-AB stack nodes, which copy gp and gn at quiescence. A diode at the cascode's density (xcp, xcn) hangs from each stack node, and a res_high_po carrying 4 uA of the bias core's current shifts its gate by about 0.23 V at 27 C (top) and 0.30 V (bottom), so top_p sits that far above gp and bot_p that far below gn at every corner. The top sources (W 336 um), the bottom mirror (W 48 um) and the bottom cascodes (W 48 um) were widened for lower saturation voltages, and the floating source's pfet half has twice xabp's units, so that float_top sits at gp's level.
+
+The class-AB replicas ran at a fifth of the output devices' current density, while the control devices carried the branch current at a lower density, so the quiescent current followed the branch current between the input regions. The stack replicas now carry one output unit's share of the quiescent current (12 uA for the pfet, 14 uA for the nfet), and xsp2 and xsn2 have the units that put them at the control devices' density. The control devices stay in weak inversion (24 units each), where a doubling of the branch current moves their gate voltage least.
 
 With the output pfet at L 0.35 um and W 60 um, gp sat only 0.47 V below vdd at tt and about 0.3 V at ff_hot, which left the output-side top cascode in triode. The output pfet is now ten units of W 4 um, L 0.5 um. This is a compromise, because at ss_cold gp and gn are then only 0.19 V apart, which is still enough for the class-AB devices.
 
@@ -16,7 +20,27 @@ With the input pairs of ip/input_pairs.spice the n pair takes nearly the whole t
 
 With the bottom mirror at W 24 um and L 4 um, the pole at float_bot sat near 40 MHz and the phase margin at 0.9 V was 58 deg at tt. At L 2 um it was 71 deg, but the offset of the summing stage and output stage alone was 1.16 mV sigma (16 fixed seeds, ideal input transconductors). L 3 um gives 68.7 deg worst over the sweep at tt and 0.87 mV sigma.
 
-With 36 uA top sources the class-AB current dropped to 14 uA when the n pair carried the tail, and the output current rose to 218 uA at 0.9 V. The top sources are now 42 uA, the stack current is 4 uA, and the control devices have 18 units, which gives 163 uA at 0.9 V and tt within the 100 uA budget of the summing stage (96.9 uA measured).
+With 36 uA top sources the class-AB current dropped to 14 uA when the n pair carried the tail, and the output current rose to 218 uA at 0.9 V. The top sources are now 42 uA.
+
+Newton's method does not reach the operating point of the whole amplifier even with the bias block replaced by ideal currents (tt, 0.9 V): dynamic gmin stepping fails and true gmin stepping completes. Without xabp it still needs both, and without xabp and xabn dynamic gmin stepping completes. The class-AB loops are therefore part of the cause, but not all of it, and this is not fixed.
+
+## Operating point
+
+Scratch operating points of the whole amplifier as a follower with the converter load (schematic, bias block included), at the four locked corners and the seven crossings and at inputs of 0.15 V, 0.9 V and VDD-0.15 V.
+
+| Figure | Worst | Where |
+|---|---|---|
+| xmp1, xmp2 vds above vdsat | 31 mV | fs_hot, 0.15 V |
+| xmp3 | 68 mV | fs_cold, 0.15 V |
+| xmp4 | 27 mV | fs_cold, 0.15 V |
+| xmn1, xmn2 | 49 mV | sf_hot, 0.15 V |
+| xmn3 | 46 mV | fs_cold, VDD-0.15 V |
+| xmn4 | 105 mV | ss_cold_rlow |
+| output stage current at 0.9 V | 156 uA at tt, 70 to 301 uA over the corners | |
+| supply current at tt, 0.9 V | 355 uA | |
+| summing stage supply at tt | about 110 uA against a budget of 100 uA | |
+
+The output-stage current is taken as the smaller of the two output devices' currents. With the load returned to the input level it stays within 22 % of its 0.9 V value at 0.3 V and VDD-0.3 V at the four locked corners. With the load to mid-supply it falls by up to 32 % at 0.3 V (ss_cold) and 39 % at VDD-0.3 V (ff_hot), because the device that does not carry the load current turns down and the output pfet leaves saturation within 0.3 V of vdd.
 
 A pfet_01v8_lvt of W 10 um, L 0.35 um leaks 2.2 uA at zero vgs at ff_hot. A transmission gate on the out side of the Miller capacitors, or parking the plates at vdd, would feed such a current into gp while the residue current is 0.1 uA. The series switches now sit on the gate side, the p switch is a pfet whose parked plate is at vss, and the off pfet therefore has vgs of about -0.5 V at the trip point.
 
