@@ -91,4 +91,4 @@ Most of the extracted capacitance lies between a drain or source strip and the n
 2. The output pfet and its stack replica xsp1 at L 0.7 um, which lowers gp: 1.49 Mohm at ff_hot and 60.0 deg of phase margin there, but the weaker pfet settles in 294 ns at (sf, 1.62 V, -20 C) against the 250 ns row.
 3. Both at L 1 um: 3.97 Mohm at ff_hot, 58.8 deg, and 388 ns of settling at (sf, 1.62 V, -20 C).
 
-The row stays listed in signoff/pending with 0.53 Mohm at ff_hot. A cascode bias that tracks the output pfet's gate voltage instead of vdd would serve both the p-pair region at 1.62 V and ff_hot, and is not built.
+These attempts were replaced by the cascode bias that follows the stack nodes, with which the row is met at every locked corner on the extracted netlist (see the own row above).
