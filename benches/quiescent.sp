@@ -3,14 +3,17 @@ caeladr quiescent supply current
 
 * supplies
 vdd vdd 0 {vdd}
-vmid mid 0 {vdd/2}
 
 * input and reference through the source impedance. The input holds 0.9 V
-* for the supply current, then visits 0.3 V and vdd-0.3 V for the output stage.
-vin src 0 pwl(0 0.9 20u 0.9 20.001u 0.3 26u 0.3 26.001u {vdd-0.3})
+* for the supply current, then 0.9 V, 0.3 V and vdd-0.3 V for the output stage.
+vin src 0 pwl(0 0.9 26u 0.9 26.001u 0.3 32u 0.3 32.001u {vdd-0.3})
 rin src in 1k
 vvref vref_src 0 0.9
 rvref vref_src vref 1k
+
+* load return at vdd/2 for the supply current. From 20 us it follows the input,
+* so that the output stage's own current is read without the load's.
+vmid mid 0 pwl(0 {vdd/2} 20u {vdd/2} 20.001u 0.9 26u 0.9 26.001u 0.3 32u 0.3 32.001u {vdd-0.3})
 
 * drive mode, code 64
 vcal cal 0 0
@@ -33,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vdd) @m.xdut.xoutput.xop.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xoutput.xon.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 10n 32u
+tran 10n 38u
 let supply = -i(vdd)
 let output_p = @m.xdut.xoutput.xop.msky130_fd_pr__pfet_01v8_lvt[id]
 let output_n = @m.xdut.xoutput.xon.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -4,14 +4,14 @@ set vdd [measure::number $env(SIGNOFF_VDD) "SIGNOFF_VDD"]
 set table [measure::read_wrdata [file join $env(SIGNOFF_DIR) quiescent.txt]]
 set time [measure::column $table time]
 
-# the last 2 us of each input level of the deck
-set windows [list 0.9 18e-6 0.3 24e-6 [expr {$vdd - 0.3}] 30e-6]
+# the last 2 us of each input level of the deck, with the load returned to it
+set windows [list 0.9 24e-6 0.3 30e-6 [expr {$vdd - 0.3}] 36e-6]
 
 set supply [measure::mean_window $time [measure::column $table supply] 18e-6 20e-6]
 puts [format "supply_ua = %.3f" [expr {$supply * 1e6}]]
 
 # the output stage's current is the smaller of its two devices' currents, the
-# part that flows from vdd to vss while the other device also serves the load
+# part that flows from vdd to vss whatever the load draws
 set currents {}
 foreach {level start} $windows {
     set pfet [measure::mean_window $time [measure::column $table output_p] $start [expr {$start + 2e-6}]]

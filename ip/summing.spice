@@ -83,9 +83,10 @@ xabn gp ab_gate_n gn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 * miller return
 * The output stage's capacitors return to gp and gn through these resistors.
 * Together with the switch on-resistance they move the zero into the left half-plane.
-* about 1 kohm; l=2 buys 3 degrees at ff_hot for a few ns of settling
-xrmp gp mp vss sky130_fd_pr__res_high_po w=1.41 l=2
+* about 1.4 kohm; l=3 puts the zero near the crossover, which rises by 40 %
+* at the hot corners with low resistors and capacitors
+xrmp gp mp vss sky130_fd_pr__res_high_po w=1.41 l=3
 * same as xrmp
-xrmn gn mn vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrmn gn mn vss sky130_fd_pr__res_high_po w=1.41 l=3
 
 .ends summing

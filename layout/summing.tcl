@@ -36,7 +36,7 @@ set shift_w 0.35
 set shift_p_l 28
 set shift_n_l 36
 set miller_w 1.41
-set miller_l 2
+set miller_l 3
 
 # metal3 spines of the nets that several rows share (x in um)
 set spine_x [dict create \

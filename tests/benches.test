@@ -41,16 +41,18 @@ proc post {script dir vdd} {
 
 # quiescent
 
-# supply and output-stage currents over the deck's three input levels: 0.9 V
-# to 20 us, 0.3 V to 26 us and vdd-0.3 V to 32 us
+# supply and output-stage currents over the deck's windows: supply to 20 us,
+# then the output stage at 0.9 V to 26 us, 0.3 V to 32 us and vdd-0.3 V to 38 us
 proc quiescent_rows {low high} {
     set rows {}
-    for {set k 0} {$k <= 320} {incr k} {
-        set t [expr {$k * 0.1e-6}]
+    for {set k 0} {$k <= 380} {incr k} {
+        set t [expr {$k / 1e7}]
         set supply [expr {$k < 180 ? 300e-6 : 340e-6}]
         if {$k <= 200} {
-            set p 160e-6; set n 160e-6
+            set p 175e-6; set n 175e-6
         } elseif {$k <= 260} {
+            set p 160e-6; set n 160e-6
+        } elseif {$k <= 320} {
             set p $low; set n [expr {$low + 60e-6}]
         } else {
             set p [expr {$high + 60e-6}]; set n $high
@@ -86,7 +88,7 @@ test quiescent-spread-either-end {the larger departure is found at either end} -
 
 test quiescent-short-record {a record that stops before the last level fails} -body {
     set dir [makeDirectory quiescent_short]
-    write_table $dir quiescent.txt {time supply output_p output_n} [lrange [quiescent_rows 150e-6 150e-6] 0 250]
+    write_table $dir quiescent.txt {time supply output_p output_n} [lrange [quiescent_rows 150e-6 150e-6] 0 370]
     post quiescent_post.tcl $dir 1.8
 } -returnCodes error -match glob -result {*outside the record*}
 
