@@ -1,8 +1,15 @@
-set pitch 1.3
+set pitch 6.3
+set unit_w 6.0
 set unit_l 20.0
 set switch_l 0.5
 set top_bus {src6 src5 src4 src3 src2 src1 src0 src_round ref}
-set bottom_bus {bot_p bot_m vss ib_dac}
+set top_pitch 0.7
+
+# bot_p and bot_m each run between two vss shields, on a wider pitch, so that
+# both see the same neighbours and no coupling to each other
+set bottom_bus {vss bot_p vss bot_m vss ib_dac}
+set bottom_pitch 1.2
+set bottom_top -13.0
 
 # name, width, source, drain, gate
 set switches {
@@ -36,12 +43,23 @@ proc name_net {name layer x1 y1 x2 y2 {port 0}} {
 }
 
 # bus lines on metal2, first line on top
-proc line_bottom {bus net top} {
+proc line_bottom {bus net top pitch} {
     set index [lsearch -exact $bus $net]
     if {$index < 0} {
         error "no bus line for $net"
     }
-    expr {$top - 0.7 * $index - 0.3}
+    expr {$top - $pitch * $index - 0.3}
+}
+
+proc top_line {net} {
+    global top_bus top_pitch
+    line_bottom $top_bus $net -1.0 $top_pitch
+}
+
+# the vss line of a strap is the shield next to the switch row
+proc bottom_line {net} {
+    global bottom_bus bottom_pitch bottom_top
+    line_bottom $bottom_bus $net $bottom_top $bottom_pitch
 }
 
 proc via {x y} {
@@ -82,51 +100,43 @@ proc column_x {index} {
     return $x
 }
 
-set right [expr {[column_x [expr {$count - 1}]] + 1.0}]
-set lower [expr {0.55 + $unit_l}]
-set upper [expr {$lower + 2.2}]
-set top [expr {$upper + $unit_l}]
+set right [expr {[column_x [expr {$count - 1}]] + $unit_w}]
+set top [expr {0.55 + $unit_l}]
 
-# one unit: two devices in series under the plates, drain on the bus. The
-# middle node is two pieces of diffusion joined by li across the middle well
-# tap, because no diffusion may lie 15 um or more from a tap (LU.3).
+# one unit: one device under the plate, source on the rail, drain on the bus
 proc unit {x net} {
-    global lower upper top top_bus
-    rect pdiff $x 0 [expr {$x + 1.0}] [expr {$lower + 0.5}]
-    rect pdiff $x [expr {$upper - 0.5}] [expr {$x + 1.0}] [expr {$top + 0.55}]
-    rect pdc [expr {$x + 0.2}] 0.13 [expr {$x + 0.8}] 0.42
-    rect pdc [expr {$x + 0.415}] [expr {$lower + 0.165}] [expr {$x + 0.585}] [expr {$lower + 0.335}]
-    rect pdc [expr {$x + 0.415}] [expr {$upper - 0.335}] [expr {$x + 0.585}] [expr {$upper - 0.165}]
-    rect pdc [expr {$x + 0.2}] [expr {$top + 0.13}] [expr {$x + 0.8}] [expr {$top + 0.42}]
-    rect li [expr {$x + 0.2}] 0.05 [expr {$x + 0.8}] 0.5
-    rect li [expr {$x + 0.415}] [expr {$lower + 0.085}] [expr {$x + 0.585}] [expr {$upper - 0.085}]
-    rect mcon [expr {$x + 0.415}] [expr {$top + 0.65}] [expr {$x + 0.585}] [expr {$top + 0.82}]
+    global top unit_w
+    set middle [expr {$x + $unit_w / 2}]
+    set end [expr {$x + $unit_w}]
+    rect pdiff $x 0 $end [expr {$top + 0.55}]
+    rect pdc [expr {$x + 0.2}] 0.13 [expr {$end - 0.2}] 0.42
+    rect pdc [expr {$x + 0.2}] [expr {$top + 0.13}] [expr {$end - 0.2}] [expr {$top + 0.42}]
+    rect li [expr {$x + 0.2}] 0.05 [expr {$end - 0.2}] 0.5
+    rect mcon [expr {$middle - 0.085}] [expr {$top + 0.65}] [expr {$middle + 0.085}] [expr {$top + 0.82}]
     if {$net eq "vdd"} {
-        rect li [expr {$x + 0.415}] 0.05 [expr {$x + 0.585}] [expr {$top + 0.13}]
+        rect li [expr {$middle - 0.085}] 0.05 [expr {$middle + 0.085}] [expr {$top + 0.13}]
         return
     }
-    set bottom [line_bottom $top_bus $net -1.0]
-    rect mcon [expr {$x + 0.415}] 0.19 [expr {$x + 0.585}] 0.36
-    rect metal1 [expr {$x + 0.35}] [expr {$bottom - 0.02}] [expr {$x + 0.65}] 0.45
-    via [expr {$x + 0.5}] $bottom
+    set bottom [top_line $net]
+    rect mcon [expr {$middle - 0.085}] 0.19 [expr {$middle + 0.085}] 0.36
+    rect metal1 [expr {$middle - 0.15}] [expr {$bottom - 0.02}] [expr {$middle + 0.15}] 0.45
+    via $middle $bottom
 }
 
-# both plates of a dummy pair, gated off from vdd at the outer end. LVS drops
-# a device only when its gate, source and drain are all on one net.
-proc dummy_plates {x1 x2 contact} {
-    global lower upper top
-    rect poly $x1 0.55 $x2 $lower
-    rect poly $x1 $upper $x2 $top
-    foreach y [list [expr {0.55 + 1.0}] [expr {$top - 1.17}]] {
-        rect pc $contact $y [expr {$contact + 0.17}] [expr {$y + 0.17}]
-    }
-    rect li [expr {$contact - 0.08}] 1.55 [expr {$contact + 0.25}] [expr {$top + 0.5}]
+# plate of a dummy pair, gated off from vdd at the outer end. LVS drops a
+# device only when its gate, source and drain are all on one net.
+proc dummy_plate {x1 x2 contact} {
+    global top
+    rect poly $x1 0.55 $x2 $top
+    set y [expr {$top - 1.17}]
+    rect pc $contact $y [expr {$contact + 0.17}] [expr {$y + 0.17}]
+    rect li [expr {$contact - 0.08}] [expr {$y - 0.08}] [expr {$contact + 0.25}] [expr {$top + 0.5}]
 }
 
 # one switch: gate across a horizontal diffusion, source strap up to the top
 # bus, drain strap down to the bottom bus, gate strap down to the edge
 proc steer {x width source drain gate} {
-    global switch_l top_bus bottom_bus gate_low
+    global switch_l bottom_bus gate_low
     set low -9.57
     set high [expr {$low + $switch_l}]
     set end [expr {$x + $width}]
@@ -138,11 +148,17 @@ proc steer {x width source drain gate} {
         rect mcon [expr {$x + 0.125}] $y0 [expr {$x + 0.295}] $y1
     }
 
-    set top [line_bottom $top_bus $source -1.0]
+    set top [top_line $source]
     rect metal1 [expr {$x + 0.06}] [expr {$high + 0.09}] [expr {$x + 0.36}] [expr {$top + 0.32}]
     via [expr {$x + 0.21}] $top
-    set bottom [line_bottom $bottom_bus $drain -11.8]
-    rect metal1 [expr {$x + 0.06}] [expr {$bottom - 0.02}] [expr {$x + 0.36}] [expr {$low - 0.09}]
+    # a bot_p strap runs on past its line to the depth of bot_m, so that both
+    # nets cross the same lines
+    set bottom [bottom_line $drain]
+    set depth $bottom
+    if {$drain eq "bot_p"} {
+        set depth [bottom_line bot_m]
+    }
+    rect metal1 [expr {$x + 0.06}] [expr {$depth - 0.02}] [expr {$x + 0.36}] [expr {$low - 0.09}]
     via [expr {$x + 0.21}] $bottom
 
     set contact [expr {$low + $switch_l / 2 - 0.085}]
@@ -150,7 +166,7 @@ proc steer {x width source drain gate} {
     rect li [expr {$end + 0.22}] $contact [expr {$end + 0.55}] [expr {$contact + 0.17}]
     rect mcon [expr {$end + 0.3}] $contact [expr {$end + 0.47}] [expr {$contact + 0.17}]
     if {$gate in $bottom_bus} {
-        set bottom [line_bottom $bottom_bus $gate -11.8]
+        set bottom [bottom_line $gate]
         rect metal1 [expr {$end + 0.235}] [expr {$bottom - 0.02}] [expr {$end + 0.535}] [expr {$contact + 0.23}]
         via [expr {$end + 0.385}] $bottom
     } else {
@@ -168,38 +184,54 @@ proc tap {x1 x2 y} {
     rect mcon [expr {$right + 0.565}] [expr {$y + 0.215}] [expr {$right + 0.735}] [expr {$y + 0.385}]
 }
 
+# p+ tap ring in the substrate, 0.4 um outside the n-well, contacted all round
+proc ring {x1 y1 x2 y2} {
+    foreach {a1 b1 a2 b2} [list \
+        $x1 $y1 $x2 [expr {$y1 + 0.6}] \
+        $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+        $x1 $y1 [expr {$x1 + 0.6}] $y2 \
+        [expr {$x2 - 0.6}] $y1 $x2 $y2] {
+        rect psd $a1 $b1 $a2 $b2
+    }
+    set inner 0.215
+    foreach {a1 b1 a2 b2} [list \
+        [expr {$x1 + 0.7}] [expr {$y1 + $inner}] [expr {$x2 - 0.7}] [expr {$y1 + 0.385}] \
+        [expr {$x1 + 0.7}] [expr {$y2 - 0.385}] [expr {$x2 - 0.7}] [expr {$y2 - $inner}] \
+        [expr {$x1 + $inner}] [expr {$y1 + 0.4}] [expr {$x1 + 0.385}] [expr {$y2 - 0.4}] \
+        [expr {$x2 - 0.385}] [expr {$y1 + 0.4}] [expr {$x2 - $inner}] [expr {$y2 - 0.4}]] {
+        rect psc $a1 $b1 $a2 $b2
+    }
+    foreach {a1 b1 a2 b2} [list \
+        [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y1 + 0.465}] \
+        [expr {$x1 + 0.135}] [expr {$y2 - 0.465}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}] \
+        [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x1 + 0.465}] [expr {$y2 - 0.135}] \
+        [expr {$x2 - 0.465}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}]] {
+        rect li $a1 $b1 $a2 $b2
+    }
+}
+
 # magic reports an error in a script and still exits with 0, so the drawing
 # runs under catch and a failure leaves with exit status 1
 file delete build/layout/trim_dac.gds
 if {[catch {
     load trim_dac
     drc off
-    set gate_low -14.8
+    set gate_low [expr {[bottom_line [lindex $bottom_bus end]] - 0.7}]
 
     # unit array
-    rect nwell -1.6 -11.5 [expr {$right + 1.2}] [expr {$top + 1.95}]
+    set well_x1 -1.6
+    set well_y1 -11.5
+    set well_x2 [expr {$right + 1.2}]
+    set well_y2 [expr {$top + 1.95}]
+    rect nwell $well_x1 $well_y1 $well_x2 $well_y2
     for {set i 0} {$i < $count} {incr i} {
         unit [column_x $i] [lindex $columns $i]
     }
     set inner [expr {[column_x 2] - 0.49}]
-    set outer [expr {[column_x [expr {$count - 3}]] + 1.49}]
-    rect poly $inner 0.55 $outer $lower
-    rect poly $inner $upper $outer $top
-    dummy_plates -0.6 [expr {[column_x 1] + 1.15}] -0.45
-    dummy_plates [expr {[column_x [expr {$count - 2}]] - 0.15}] [expr {$right + 0.6}] [expr {$right + 0.28}]
-
-    # middle well tap, contacted between the columns
-    rect nsd -0.5 [expr {$lower + 0.8}] [expr {$right + 0.5}] [expr {$lower + 1.4}]
-    for {set i 1} {$i < $count} {incr i} {
-        if {$i == 2 || $i == $count - 2} {
-            continue
-        }
-        set x [expr {[column_x $i] - 0.15}]
-        rect nsc [expr {$x - 0.085}] [expr {$lower + 1.015}] [expr {$x + 0.085}] [expr {$lower + 1.185}]
-        rect li [expr {$x - 0.085}] [expr {$lower + 0.915}] [expr {$x + 0.085}] [expr {$lower + 1.285}]
-        rect mcon [expr {$x - 0.085}] [expr {$lower + 1.015}] [expr {$x + 0.085}] [expr {$lower + 1.185}]
-    }
-    rect metal1 -0.5 [expr {$lower + 0.955}] [expr {$right + 0.8}] [expr {$lower + 1.245}]
+    set outer [expr {[column_x [expr {$count - 3}]] + $unit_w + 0.49}]
+    rect poly $inner 0.55 $outer $top
+    dummy_plate -0.6 [expr {[column_x 1] + $unit_w + 0.15}] -0.45
+    dummy_plate [expr {[column_x [expr {$count - 2}]] - 0.15}] [expr {$right + 0.6}] [expr {$right + 0.28}]
 
     # source rail and its well tap
     rect nsd 0 [expr {$top + 0.95}] $right [expr {$top + 1.55}]
@@ -208,22 +240,20 @@ if {[catch {
     rect metal1 -1.2 [expr {$top + 0.55}] [expr {$right + 0.8}] [expr {$top + 1.45}]
     name_net vdd metal1 -1.2 [expr {$top + 0.55}] [expr {$right + 0.8}] [expr {$top + 1.45}] 1
 
-    # gate contacts of both plates, in the cut beside the left dummies, strapped
+    # gate contact of the plate, in the cut beside the left dummies, strapped
     # down to ib_dac
     set x [expr {$inner + 0.05}]
-    set plate_b [expr {0.55 + $unit_l / 2 - 0.085}]
-    set plate_a [expr {$upper + $unit_l / 2 - 0.085}]
-    set bottom [line_bottom $bottom_bus ib_dac -11.8]
-    rect pc $x $plate_b [expr {$x + 0.17}] [expr {$plate_b + 0.17}]
-    rect pc $x $plate_a [expr {$x + 0.17}] [expr {$plate_a + 0.17}]
-    rect li $x [expr {$plate_b - 0.08}] [expr {$x + 0.17}] [expr {$plate_a + 0.25}]
-    rect mcon $x $plate_b [expr {$x + 0.17}] [expr {$plate_b + 0.17}]
-    rect metal1 [expr {$x - 0.065}] [expr {$bottom - 0.02}] [expr {$x + 0.235}] [expr {$plate_b + 0.23}]
+    set plate [expr {0.55 + $unit_l / 2 - 0.085}]
+    set bottom [bottom_line ib_dac]
+    rect pc $x $plate [expr {$x + 0.17}] [expr {$plate + 0.17}]
+    rect li $x [expr {$plate - 0.08}] [expr {$x + 0.17}] [expr {$plate + 0.25}]
+    rect mcon $x $plate [expr {$x + 0.17}] [expr {$plate + 0.17}]
+    rect metal1 [expr {$x - 0.065}] [expr {$bottom - 0.02}] [expr {$x + 0.235}] [expr {$plate + 0.23}]
     via [expr {$x + 0.085}] $bottom
 
     # drain bus
     foreach net $top_bus {
-        set y [line_bottom $top_bus $net -1.0]
+        set y [top_line $net]
         rect metal2 0.3 $y [expr {$right - 0.3}] [expr {$y + 0.3}]
         name_net $net metal2 0.3 $y [expr {$right - 0.3}] [expr {$y + 0.3}]
     }
@@ -234,23 +264,43 @@ if {[catch {
         incr slots [expr {int(ceil(([lindex $device 1] + 1.0) / $pitch))}]
     }
     set slot [expr {($count - $slots) / 2}]
-    set first [expr {[column_x $slot] + 0.94}]
+    set first [expr {[column_x $slot] + 1.6}]
     foreach device $switches {
         lassign $device name width source drain gate
-        steer [expr {[column_x $slot] + 0.94}] $width $source $drain $gate
+        steer [expr {[column_x $slot] + 1.6}] $width $source $drain $gate
         incr slot [expr {int(ceil(($width + 1.0) / $pitch))}]
     }
-    set last [expr {[column_x $slot] + 1.0}]
+    set last [expr {[column_x $slot] + 1.6}]
     tap -0.5 [expr {$right + 0.5}] -8.1
     tap [expr {$first - 0.5}] $last -11.14
     rect metal1 [expr {$right + 0.5}] -10.985 [expr {$right + 0.8}] [expr {$top + 1.45}]
 
-    # output bus
+    # output bus: ib_dac runs to the plate contact, the other lines span the
+    # switch row only. The shields are joined at both ends and to the ring.
+    set start [expr {$first - 1.5}]
+    set end [expr {$last + 0.5}]
+    set index 0
     foreach net $bottom_bus {
-        set y [line_bottom $bottom_bus $net -11.8]
-        rect metal2 -1.2 $y $last [expr {$y + 0.3}]
-        name_net $net metal2 -1.2 $y $last [expr {$y + 0.3}] 1
+        set y [expr {$bottom_top - $bottom_pitch * $index - 0.3}]
+        incr index
+        set x1 [expr {$net eq "ib_dac" ? -1.2 : $start}]
+        rect metal2 $x1 $y $end [expr {$y + 0.3}]
+        name_net $net metal2 $x1 $y $end [expr {$y + 0.3}] 1
     }
+    foreach index [lsearch -all -exact $bottom_bus vss] {
+        set shield_low [expr {$bottom_top - $bottom_pitch * $index - 0.3}]
+    }
+    foreach x [list [expr {$start + 0.3}] [expr {$end - 0.3}]] {
+        rect metal1 [expr {$x - 0.15}] [expr {$shield_low - 0.02}] [expr {$x + 0.15}] [expr {$well_y1 - 0.4}]
+        foreach index [lsearch -all -exact $bottom_bus vss] {
+            via $x [expr {$bottom_top - $bottom_pitch * $index - 0.3}]
+        }
+        set y [expr {$well_y1 - 0.7}]
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+
+    # substrate tap ring
+    ring [expr {$well_x1 - 1.0}] [expr {$well_y1 - 1.0}] [expr {$well_x2 + 1.0}] [expr {$well_y2 + 1.0}]
 
     file mkdir build/layout
     gds write build/layout/trim_dac.gds
