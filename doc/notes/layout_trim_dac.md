@@ -1,63 +1,97 @@
 # trim_dac layout
 
-The DAC is drawn by layout/trim_dac.tcl, which paints diffusion, poly, contacts and metal directly and writes build/layout/trim_dac.gds (`make build/layout/trim_dac.gds`). It is checked by its own configuration, signoff/trim_dac.toml, which runs DRC, LVS and extraction and holds the carry rows on a DC bench of the block alone.
+The DAC is drawn by layout/trim_dac.tcl, which paints diffusion, poly, contacts and metal directly and writes build/layout/trim_dac.gds (`make build/layout/trim_dac.gds`). It is checked by its own configuration, signoff/trim_dac.toml, which runs DRC, LVS and extraction and holds the carry rows on a DC bench of the DAC inside the amplifier.
+
+## Units
+
+Every unit of the seven bits, the rounding unit and the 20 reference units is one sky130_fd_pr__pfet_01v8 of W 6 um, L 20 um, a separate instance in the schematic (ip/trim_dac.spice, written by tools/trim_dac.tcl). All units share gate `ib_dac` and source `vdd`, and each carries 1/20 of the bias block's 1 uA, 50 nA.
+
+L 20 um is the longest length in the kit's models. A unit of W 2 um has the gate area of the earlier two W 1 um devices in series but four times their W/L, so it runs nearer weak inversion with a higher gm/I and a larger current mismatch. W 6 um is the narrowest width at which the carry-sigma rows hold with margin for the 64-sample estimate (design failures below).
+
+| Device | Size | Reason |
+|---|---|---|
+| units and reference units | W 6 um, L 20 um | carry-sigma rows |
+| replica of an on switch (xreplica) | W 2.1 um, L 0.5 um | carries the whole 1 uA at the density of the switches of bits 2 to 6, so `ref` sits near their sources and the reference units see the drain voltage of the bit units |
+| steering switches of bits 2 to 6 | W 0.42 um to 6.72 um, L 0.5 um | width in proportion to the bit current, so their sources sit together |
+| steering switches of bits 0 and 1, rounding unit | W 0.42 um, L 0.5 um | minimum width |
+
+The switches work in saturation as cascodes of the units. Their densities are per unit current, which the unit size does not change, so the switch and replica sizes stay. In the schematic at tt and code 0 the sources of bits 2 to 6 sit at 1.06 to 1.16 V and `ref` at 1.14 V, while bit 0 sits at 0.99 V. The units' output resistance at L 20 um makes that 70 mV negligible.
 
 ## Unit array
 
-Each of the 148 units is one column of p+ diffusion, 1 um wide, crossed by two poly plates 20 um high, so the column holds the unit's two devices in series. The columns stand on a 1.3 um pitch. The source diffusions at the top share an li strip under the vdd rail (metal1), and each drain at the bottom is strapped down in metal1 to one of nine metal2 bus lines (src6 to src0, src_round, ref). The middle node of each unit is two pieces of diffusion, one above the lower plate and one below the upper plate, joined by an li strap across an n-well tap that runs between the plates. The tap keeps every diffusion within 15 um of a tap (LU.3).
+Each unit is one column of p+ diffusion, 6 um wide, crossed by one poly plate 20 um high that is shared by the whole array. The columns stand on a 6.3 um pitch. The source diffusions at the top share an li strip under the vdd rail (metal1), and each drain at the bottom is strapped down in metal1 to one of nine metal2 bus lines (src6 to src0, src_round, ref). Every diffusion lies within 15 um of an n-well tap (LU.3), because the sources sit under the rail's tap and the drains about 8 um above the tap strip of the switch row.
 
 The column order is symmetric about the centre of the array. The two middle columns hold bit 0 (left) and the rounding unit (right), and the 20 reference units follow, ten on each side. Bits 1 to 6 then fill 63 positions on each side, outwards, with position p given to bit 6 - t, where t is the number of trailing zeros of p. Bit 6 takes the odd positions, bit 5 every fourth from the second, and so on, so each bit is spread evenly across both halves and its centroid is at the array centre.
 
-Two dummy columns close each end. Every diffusion of a dummy, both middle pieces included, is contacted to vdd, and each end has its own pair of plates, contacted to vdd at the outer edge, so that both devices of a dummy have gate, source and drain on vdd. The dummies stand 0.6 um further out than the array pitch would place them, which leaves room to cut the poly between the dummies' plates and the array's. The array's plates are contacted in that cut on the left and strapped down to ib_dac.
+Two dummy columns close each end. Both diffusions of a dummy are contacted to vdd, and each end has its own plate, contacted to vdd at the outer edge, so that every dummy has gate, source and drain on vdd and LVS drops it. The dummies stand 0.6 um further out than the array pitch would place them, which leaves room to cut the poly between the dummies' plates and the array's. The array's plate is contacted in that cut on the left and strapped down to ib_dac.
 
-## Switch row and ports
+## Switch row, output bus and substrate
 
-The replica, the two rounding-unit switches and the 14 steering switches sit in one row below the bus, in the same n-well, with tap strips above and below the row. Each switch has a horizontal gate across its diffusion. Its source is strapped up to its bus line between two drain straps of the array, its drain down to one of the metal2 lines bot_p, bot_m, vss and ib_dac, and its gate down to the bottom edge. Both tap strips and the middle tap are joined to vdd by a metal1 strap at the right edge.
+The replica, the two rounding-unit switches and the 14 steering switches sit in one row below the drain bus, in the same n-well, with n-well tap strips above and below the row. Each switch has a horizontal gate across its diffusion. Its source is strapped up to its bus line, its drain down to the output bus and its gate down to the bottom edge. Both tap strips are joined to vdd by a metal1 strap at the right edge.
+
+The output bus runs below the n-well on a 1.2 um pitch, in the order vss, bot_p, vss, bot_m, vss, ib_dac, so bot_p and bot_m each lie between two vss shields. The shields span the switch row only, are joined at both ends and run up to the substrate ring. The straps of bot_p run on past their own line to the depth of bot_m, so both nets cross the same lines. Only ib_dac runs on to the plate contact at the left.
+
+A p+ tap ring in the substrate, 0.6 um wide and 0.4 um outside the n-well, is contacted all round and strapped to the vss shields, so the extracted substrate is vss.
 
 | Port | Layer | Where |
 |---|---|---|
 | vdd | metal1 | rail along the top |
 | b6..b0, b6b..b0b, cal, calb | metal1 | end of each gate strap, bottom edge |
-| bot_p, bot_m, vss, ib_dac | metal2 | lines below the switch row |
+| bot_p, bot_m, vss | metal2 | output bus below the switch row |
+| ib_dac | metal2 | lowest bus line, from the left edge |
 
-The drawn block is 11977 um² (trim_dac.area_um2). Extraction adds 1898 fF of wiring capacitance, most of it from the plates and the bus lines.
+Figures of the extracted layout from `signoff extract signoff/trim_dac.toml trim_dac` and `signoff run signoff/trim_dac.toml`:
+
+| Figure | Value |
+|---|---|
+| area (trim_dac.area_um2) | 42035 um2 |
+| device instances | 169 (148 units, 17 switches, 4 dummies) |
+| wiring capacitance of bot_p | 23.3 fF |
+| wiring capacitance of bot_m | 24.5 fF |
+| coupling between bot_p and bot_m | 0.89 fF |
+
+The remaining 1.2 fF between bot_p and bot_m is mostly the rounding unit's switch, which only bot_m has, and its gate line calb.
 
 ## Carry bench
 
-benches/dac_carry.sp holds bot_p and bot_m at 0.37 V, draws 1 uA from ib_dac in place of the bias block, and runs one operating point at each of the codes 0, 127, 63, 64, 31, 32, 95, 96, 15, 16, 47, 48, 79, 80, 111 and 112 in calibration mode. benches/dac_carry_post.tcl takes bot_m - bot_p at each code, the nominal step as one 127th of its span, and the step across each major carry. It prints gap_lsb, the largest departure of a carry step from the nominal step, and main_gap_lsb, the signed departure at 63 to 64, both in nominal steps. One run takes about 5 s on one core.
+benches/dac_carry.sp feeds ib_dac from the bias block's schematic and loads bot_p and bot_m with the amplifier built from its leaves (bias, mode_switch, input_pairs, summing, output_stage) as the loop bench builds it, in drive mode at 0.9 V input through 1 kOhm, with the loop bench's converter load and the sense inverter. A zero-volt meter between each DAC output and its summing node reads the DAC's current. The code and mode lines are driven from DC sources through sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_2, as in the top level. The only ideal elements are the supplies (vdd and the converter load's mid-rail), the input and reference sources with their 1 kOhm, and the two meters. The DAC is simulated from its extracted layout, the other blocks from their schematics.
 
-In drive mode at code 64 with the input at 0.9 V, the whole circuit holds bot_p and bot_m at 0.28 V (ss_cold), 0.34 V (tt) and 0.44 V (ss_hot, ff_hot). The bench uses 0.37 V at every corner, because the units hardly see their drain voltage. With mismatch sample 1 at tt, gap_lsb read 0.07393 at 0.28 V, 0.37 V and 0.44 V alike.
+The deck runs one operating point at each of the codes 0, 127, 63, 64, 31, 32, 95, 96, 15, 16, 47, 48, 79, 80, 111 and 112. In drive mode the rounding unit flows to vss, which leaves every difference between codes unchanged. benches/dac_carry_post.tcl takes bot_m - bot_p at each code, the nominal step as one 127th of its span, and the step across each major carry. It prints step_na, gap_lsb (the largest departure of a carry step from the nominal step) and main_gap_lsb (the signed departure at 63 to 64), both in nominal steps, and stops with an error when the table is missing, unreadable or holds other codes.
 
-The limits are the residual budget's 0.10 mV for the widest gap and 0.025 mV for the sigma of the 63 to 64 gap, divided by the DAC step of the whole circuit at each corner. The steps are those of the extracted core, 0.2077, 0.2059, 0.2481 and 0.2339 mV at tt, ss_cold, ss_hot and ff_hot, printed as step_mv by the transfer bench in `signoff run signoff/caeladr.toml`. The first limits used the schematic steps (0.2024 to 0.2387 mV), which made the limits at tt and ss_cold up to 5 % looser than 0.10 mV once the core was extracted, so they were recomputed.
+Newton's method alone does not reach the amplifier's operating point, so the deck carries node sets for every net of the amplifier, taken from an operating point of the schematic at code 0 and rounded to 10 mV, one set for each corner. The corner's start_set parameter in signoff/trim_dac.toml picks the set. The node sets only start each operating point, and no operating point in the runs below needed gmin stepping. A new corner needs its own set, or its operating points fall back to gmin stepping at about 0.7 s each.
 
-| Corner | Step | Gap limit | Sigma limit |
-|---|---|---|---|
-| tt | 0.2024 mV | 0.494 | 0.1235 |
-| ss_cold | 0.1956 mV | 0.5112 | 0.1278 |
-| ss_hot | 0.2387 mV | 0.4189 | 0.1047 |
-| ff_hot | 0.2323 mV | 0.4304 | 0.1076 |
+The limits are the residual budget's 0.10 mV for the widest gap and 0.025 mV for the sigma of the 63 to 64 gap, divided by the DAC step of the whole circuit at each corner (0.2077, 0.2059, 0.2481 and 0.2339 mV at tt, ss_cold, ss_hot and ff_hot), which the transfer bench prints as step_mv in `signoff run signoff/caeladr.toml` on the extracted core.
 
-Results of `signoff run signoff/trim_dac.toml` on the extracted netlist, 64 fixed-seed samples at each corner, in nominal steps and in mV at that corner's step:
+Results of `signoff run signoff/trim_dac.toml -j 2` on the extracted DAC, 64 fixed-seed samples at each corner, in nominal steps and in mV at that corner's step:
 
-| Corner | Widest gap | Widest gap (mV) | Sigma at 63 to 64 | Sigma (mV) |
-|---|---|---|---|---|
-| tt | 0.297 | 0.060 | 0.0881 | 0.0178 |
-| ss_cold | 0.338 | 0.066 | 0.0964 | 0.0189 |
-| ss_hot | 0.250 | 0.060 | 0.0729 | 0.0174 |
-| ff_hot | 0.258 | 0.060 | 0.0767 | 0.0178 |
+| Corner | Widest gap | Gap limit | Widest gap (mV) | Sigma at 63 to 64 | Sigma limit | Sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.2965 | 0.4815 | 0.062 | 0.1000 | 0.1204 | 0.0208 |
+| ss_cold | 0.3502 | 0.4857 | 0.072 | 0.1192 | 0.1214 | 0.0245 |
+| ss_hot | 0.2442 | 0.4031 | 0.061 | 0.0834 | 0.1008 | 0.0207 |
+| ff_hot | 0.2416 | 0.4275 | 0.057 | 0.0802 | 0.1069 | 0.0188 |
 
-Every row is met. The widest gap of each corner comes from the same sample (39 of 64), and the tightest row is the sigma at ss_cold, at 75 % of its limit. The whole run with `-j 1` took 1324 s of CPU time (`/usr/bin/time -v`), and 1607 s in an earlier run on a busier machine, so one run of the bench costs 5.2 to 6.3 s, of which ngspice spends about 1.8 s reading the models and 0.2 s on each of the 16 operating points.
+Every row is met, and the widest gap of each corner comes from sample 16. The sigma at ss_cold stands at 98 % of its limit, about 15 % above what the unit sigma of the scratch decks predicts, so another draw of seeds can miss it. The whole configuration took 859 s of CPU time (794 s user, 66 s system) and 7.3 min of wall time on two cores (`/usr/bin/time -v`), with the 256 bench runs at about 3.2 s each. Of a run, ngspice spends about 3 s expanding the kit's device subcircuits, which grows faster than the number of instances, and about 0.08 s on each of the 16 operating points.
 
 ## Design failures
 
-**Dummies kept by LVS.** With the dummies under the array's plates, each dummy device had source and drain on vdd and gate on ib_dac. The eight of them merged into one extra pfet (314 against 313 in the schematic), because LVS drops a device only when gate, source and drain are on one net. Fix: the dummies got their own plates, contacted to vdd at the outer edge.
+**A W 2 um unit has more mismatch than two W 1 um devices in series.** The 64-sample schematic run at tt (`signoff sim signoff/trim_dac.toml dac_carry -j 2 --corner tt --samples 64 --schematic`) gave a carry sigma of 0.1142 steps against 0.1204, against 0.0881 for the earlier units. Scratch decks of 100 to 150 units, each into its own drain source, with the kit's mismatch at seed 1, gave the sigma of one unit's current below. The 63 to 64 gap's sigma is about sqrt(127) times that, in steps, so W 2 um would miss the sigma row at ss_cold and sit within 7 % of the other three. Cause: at the kit's longest L a single device has four times the W/L of the series pair and runs nearer weak inversion. Fix: W 6 um.
 
-**Middle diffusion too far from a tap (LU.3).** With taps only above the sources and beside the switch row, the middle diffusion of every column lay about 21 um from the nearest tap. Fix: the n-well tap between the plates, with the middle node split into two diffusions joined by li. The upper tap of the switch row now spans the whole array, which keeps the drain diffusions within 8 um of a tap.
+| Unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| two W 1 um, L 20 um in series | 0.63 % | 0.70 % | | |
+| W 2 um, L 20 um | 1.11 % | 1.24 % | 0.94 % | 0.96 % |
+| W 4 um, L 20 um | 0.92 % | 1.05 % | 0.78 % | 0.78 % |
+| W 6 um, L 20 um | 0.80 % | 0.92 % | 0.67 % | 0.67 % |
 
-**Poly contact too close to the first unit (licon.9 with psdm.5a).** The array's gate contact in the cut beside the dummies sat 0.22 um from the first column, against 0.235 um. Fix: the cut was widened from 0.5 to 0.6 um and the contact moved 0.05 um further out.
+**Every operating point of the carry bench needed gmin stepping.** With the amplifier as the load, each operating point took 921 iterations and 0.7 s, about 15 s a run. The DAC with the bias block alone converges in 24 iterations, while the amplifier without the DAC already needs 452. Node sets on the nets of one block at a time (bias, summing, output stage, input pairs) did not remove the stepping, and node sets on all of them did (15 iterations). A transient that steps the code from one operating point took 13 to 18 s a run and was dropped. Fix: the node sets of the carry bench.
 
-**Enclosures at the ends of straps.** Metal1 ended 0.02 um past a via1 where the rule wants 0.03 um on two opposite sides (via.5a), and the li strap of a middle node ended flush with its contact where the rule wants 0.08 um (li.5). Fix: the straps run past their vias and contacts by the required amount.
+**Shield lines drawn on top of each other.** The first output bus looked each line up by name, so all three vss shields were drawn at the first one's place and the vias of the lower two had no metal2 (m2.5). Fix: the bus lines are drawn by position.
+
+**Contact strips crossing at the ring's corners (licon.2).** Fix: the horizontal contact strips of the ring stop 0.7 um from the corners.
+
+**Different capacitance on bot_p and bot_m.** With each strap ending at its own line, bot_m's straps crossed bot_p and a shield that bot_p's did not, and bot_m carried 3.5 fF more (24.2 against 20.7 fF). Fix: the bot_p straps run on to the depth of bot_m.
 
 ## Checks run
 
-`signoff run signoff/trim_dac.toml` runs DRC (KLayout and Magic), LVS, extraction, the eight carry rows with 64 samples at each corner on the extracted netlist, and the planted fault dac_unit_miswired. The bench was not run on the schematic netlist and not at the crossings.
+`signoff run signoff/trim_dac.toml -j 2` runs DRC (KLayout and Magic), LVS with the substrate on vss, extraction, the eight carry rows with 64 samples at each corner on the extracted netlist, and the planted fault dac_unit_miswired, which moves the outermost left unit of bit 6 onto src5 and fails LVS. The bench was not run at the crossings.
