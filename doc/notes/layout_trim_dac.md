@@ -71,7 +71,7 @@ Results of `signoff run signoff/trim_dac.toml -j 2` on the extracted DAC, 64 fix
 | ss_hot | 0.2442 | 0.4031 | 0.061 | 0.0834 | 0.1008 | 0.0207 |
 | ff_hot | 0.2416 | 0.4275 | 0.057 | 0.0802 | 0.1069 | 0.0188 |
 
-Every row is met, and the widest gap of each corner comes from sample 16. The sigma at ss_cold stands at 98 % of its limit, about 15 % above what the unit sigma of the scratch decks predicts, so another draw of seeds can miss it. The whole configuration took 859 s of CPU time (794 s user, 66 s system) and 7.3 min of wall time on two cores (`/usr/bin/time -v`), with the 256 bench runs at about 3.2 s each. Of a run, ngspice spends about 3 s expanding the kit's device subcircuits, which grows faster than the number of instances, and about 0.08 s on each of the 16 operating points.
+Every row is met, and the widest gap of each corner comes from sample 16. The sigma at ss_cold stands at 98 % of its limit, about 15 % above what the unit sigma of the scratch decks predicts, so another draw of seeds can miss it. The whole configuration took 859 s of CPU time (794 s user, 66 s system) and 7.3 min of wall time on two cores (`/usr/bin/time -v`), with the 256 bench runs at about 3.2 s each. Most of a run is ngspice expanding the kit's device subcircuits, a cost that grows faster than the number of instances (about 330 in this deck, 80 of them in the 16 buffer cells). Each of the 16 operating points takes under 0.1 s.
 
 ## Design failures
 
