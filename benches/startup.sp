@@ -14,10 +14,6 @@ rvref vref_src vref 1k
 * drive mode, code 64: lines tied to the supply
 xdut vdd 0 in out vref 0 vdd 0 0 0 0 0 0 cmp caeladr
 
-* 1 fF on every net. Under uic the nets between the series devices of the
-* drawn DAC start at 0 V with well under 1 fF each, and without this the time
-* step collapsed at fs_hot for more than ten minutes.
-.option cshunt=1e-15
 
 * converter load
 xcload out mid sky130_fd_pr__cap_mim_m3_1 w=49.8 l=50
