@@ -13,8 +13,9 @@ xp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.5
 xp2 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * start-up
-* small, it only has to lift the core off zero
-xs1 pgate sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak, about 20 uA at full gate drive. It only has to lift the core off zero,
+* and at w=1 l=1 its 0.3 mA swings kept Newton's method from converging.
+xs1 pgate sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * copy of xn1, four times the pull-up at any supply
 xs2 sense ngate vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * weak pull-up, three in series stay under 0.6 uA. Width 1 because w=0.42 at l=20 has no valid ss model.
@@ -22,22 +23,15 @@ xs3 sense vss pullup_a vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2
 xs4 pullup_a vss pullup_b vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs5 pullup_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascode level
-* 1 uA
-xp3 ncasc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* strong inversion puts ncasc about 0.5 V above ngate
-xn3 ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * sinks
-* 2 uA copies of xn1
-xn10 pair_casc ngate vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xn30 sump_casc ngate vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 1 uA, half of xn1
-xn20 dac_casc ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* cascodes at one density, outputs hold down to 0.4 V
-xn11 ib_pair ncasc pair_casc vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn31 ib_sump ncasc sump_casc vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn21 ib_dac ncasc dac_casc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* no cascodes: the cascoded sinks with their diode loads kept Newton's method
+* from converging. W=30 instead of 32 takes out the dibl gain at the pair and
+* summing drains, which sit 0.3 to 1.2 V above ngate.
+xn10 ib_pair ngate vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn30 ib_sump ngate vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 1 uA, a hair under half of xn1 for the same ratio to ib_pair as with the
+* cascodes, because ib_dac sits within 0.3 V of ngate
+xn20 ib_dac ngate vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=4 ad=4.5675 as=4.5675 pd=32.08 ps=32.08
 
 * source
 * 2 uA copy of xp1 at the same length, because the threshold moves with length
@@ -47,7 +41,6 @@ xp40 ib_sumn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=3
 cw_ngate ngate vss 10f
 cw_pgate pgate vss 10f
 cw_degen degen vss 4f
-cw_ncasc ncasc vss 8f
 cw_sense sense vss 2f
 cw_ib_pair ib_pair vss 5f
 cw_ib_dac ib_dac vss 5f
