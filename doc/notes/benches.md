@@ -10,13 +10,40 @@ Failures met while bringing up the sign-off benches on the whole circuit, with t
 
 **Wrong loop gain from the first probe formula.** The double-injection formula as first written gave a loop gain of -0.5 on a loop whose gain is 990. The source and current directions of the formula did not match those of the probe in the deck. Fix: the loop gain is computed from the voltage and current return ratios, T = (Tv Ti - 1)/(Tv + Ti + 2), and a test checks it against an ideal loop with a known gain, simulated with the same probe.
 
-**Every operating point needs gmin stepping.** Newton's method alone does not converge on the operating point of the whole circuit, and `itl1` up to 2000 does not help. Each `op` and each `ac` therefore costs about 1.5 s, and the loop bench, with 62 AC analyses, takes about 90 to 110 s on one core against its 30 s budget. `.option noopiter`, which goes straight to gmin stepping, saves about 15 % with the same results. The cause was looked for in scratch decks of the schematic at tt. Newton converges in one step from the exact solution given as node sets on all 24 nets of the summing and output stages, so no net lacks a DC path. The bias block alone converges, but not once its cascoded sink drives a diode, unless the start-up pull-up is taken out. The summing and output stages with ideal input-pair currents converge only without the class-AB control device xabp. The basin of Newton's method is narrow around the start-up loop and the class-AB loops, and no second solution was found from eight different starting points. Three attempts to remove the stepping failed:
+**Every operating point needs gmin stepping.** Newton's method alone does not converge on the operating point of the whole circuit, and `itl1` up to 2000 does not help. Each `op` and each `ac` therefore costs about 1.5 s, and the loop bench, with 62 AC analyses, takes about 90 to 110 s on one core against its 30 s budget. `.option noopiter`, which goes straight to gmin stepping, saves about 15 % with the same results. Newton converges in one step from the exact solution given as node sets on all 24 nets of the summing and output stages, so no net lacks a DC path, and no second solution was found from eight different starting points. Three attempts to remove the stepping without finding the cause failed:
 
 1. The kit's default tolerances in place of the project's (reltol 1e-5, abstol 1e-13, vntol 1e-7): every operating point still needs gmin stepping.
 2. Node sets on the start-up sense node, gp, gn, float_top and float_bot at their 0.9 V values: the 0.9 V operating point converges directly (1.4 s instead of 3.0 s for a one-point deck), but every other input level and every AC analysis still steps, and the loop bench time did not change.
 3. Other ratios of the floating source and control (xfsn at 16 units, xfsp at 18, xabp at 9) and other stepping options (gminsteps 0 and 10, itl1 30): none converges without stepping, and noopiter stays the fastest.
 
-The loop bench therefore stays over its CPU budget and is listed in signoff/pending.
+The cause was then searched part by part in scratch decks of the schematic. Each deck carries the sign-off header of one corner and runs one `op` at every corner of the locked and crossing configurations (eleven), and the larger decks at inputs of 0.15 V, 0.15 V plus a fifth and a half of the range, and VDD-0.15 V, in drive and in calibration mode. A point counts as converged when its log shows neither gmin nor source stepping.
+
+| Scratch deck | Converged points |
+|---|---|
+| bias block with its four loads as diodes like those of the blocks | 3 of 11 |
+| same, start-up chain removed | 0 of 11 |
+| same, cascode level at 4 or 8 uA, stacked diodes, a self-biased pair or a diode over a resistor in place of xn3 | 1 to 7 of 11 |
+| same, xn3 at W 1 um, L 8 um | 9 of 11 |
+| same, sinks without cascodes | 11 of 11 |
+| bias, input pairs, mode switch, trim DAC and kit buffers, summing nodes held and the output an ideal follower | 24 of 88 |
+| same, sinks without cascodes | 88 of 88 |
+| same, with the pair and summing sinks at W 30 um | 87 of 88 |
+| same, with xs1 at W 0.42 um and L 4 or 15 um | 88 of 88 |
+| whole circuit with the new bias block | 0 of 8 at tt |
+| same, with cascode_p, cascode_n, ab_gate_p and ab_gate_n held at their solution, without xabp, without xabp and xabn, or without the trim DAC | 0 of 8 at tt |
+
+Two causes lie in the bias block. Every cascoded sink that drives a diode narrows the region from which Newton's method converges, and small changes of size move a corner in or out of it, so no cascode level was found that converges everywhere. The start-up device xs1 at W 1 um, L 1 um sinks 0.15 to 0.3 mA from pgate in any iterate that leaves sense high, against a 2 uA core, and a change of 2 um in the sinks' width was enough to lose one point with it. Fix: the sinks have no cascodes, and xs1 is W 0.42 um, L 4 um (about 20 uA). The sink drains then sit 0.3 to 1.2 V above ngate, and drain-induced barrier lowering adds 5 to 8 % to the pair and summing currents, so those sinks are W 30 um and the DAC sink, whose drain stays near ngate, W 15.75 um. Against the cascoded sinks the currents change as follows (bias block with its diode loads).
+
+| Corner | ib_pair | ib_sump | ib_dac to ib_pair |
+|---|---|---|---|
+| tt | +0.9 % | +0.1 % | +1.1 % before the DAC sink was narrowed |
+| ss_cold | +0.2 % | -0.6 % | +0.6 % before the DAC sink was narrowed |
+| ss_hot | -1.9 % | -2.6 % | +2.3 % before the DAC sink was narrowed |
+| ff_hot | +0.4 % | -0.3 % | +1.8 % before the DAC sink was narrowed |
+
+The remaining cause lies in the summing and output stages. With the bias block and the input pairs converging at every point, the whole circuit still needs gmin stepping at every point, also with the summing stage's four bias nodes held at their solution and without the class-AB control devices. The loop bench therefore keeps `.option noopiter` until that part converges.
+
+**Common mode in the pairs bench.** The pairs bench measures the transconductance inside the follower, where the loop holds the differential input to about 1/A of the signal and both inputs carry the whole signal as common mode. In a scratch deck of the schematic at tt the ratio of the pair currents to the differential input read 0.442 mS at 1 kHz against 0.500 mS at 100 kHz, because the common mode moves the tail current and meets unequal drain loads. Fix: the bench solves for the differential and common-mode transconductances from the AC analysis at 1 kHz and 100 kHz, where the two signals stand in different ratios, and prints the differential one.
 
 **Start-up transient stalled after the DAC change.** With every DAC unit made of two devices in series, the start-up bench at ff_hot ran for more than five minutes without finishing: under `uic` the 148 middle nodes between the series devices start at 0 V with almost no capacitance, and the time step collapsed. Fix: each middle node carries a 1 fF wire load (its share of the shared diffusion and strap), written by the DAC generator, and the bench runs its two supply ramps one after the other on one copy of the circuit (30 us after the 100 ns ramp, then 130 us with the 100 us ramp) instead of two copies in one transient. The bench now takes 13 to 14 s.
 

@@ -20,7 +20,7 @@ Design failures met while sizing the bias and the input pairs in block simulatio
 
 **Unequal gm at the two ends.** A tail ratio of 30 and an n mirror of 0.7 gave 0.58 mS at the low end and 0.49 mS at the high end (tt). The tail ratio is now 26 and the mirror 0.84, which gives 0.49 to 0.55 mS over the range at tt.
 
-**PTAT bias overcorrects the pair gm (not fixed).** The pairs work in moderate inversion, where gm/Id falls much less than 1/T. With the ideal 2 uA sink gm at 0.9 V stays within -15 % (ss_hot) to -1 % (ss_cold) of tt. With the beta multiplier, whose current goes as T/R, gm moves to -23 % at ss_cold and +26 % at ff_hot. A flatter current (roughly T^0.6/R) would bring both the gm and the ±30 % current target closer, but no resistor-based reference can hold gm within 10 % while res_high_po moves by -11 % to +19 % across the corners.
+**PTAT bias overcorrects the pair gm (not fixed).** The pairs work in moderate inversion, where gm/Id falls much less than 1/T. With the ideal 2 uA sink gm at 0.9 V stays within -15 % (ss_hot) to -1 % (ss_cold) of tt. With the beta multiplier, whose current goes as T/R, gm moves to -23 % at ss_cold and +26 % at ff_hot. A flatter current (roughly T^0.6/R) would bring both the gm and the ±30 % current target closer, but no resistor-based reference can hold gm within 10 % while res_high_po moves by -11 % to +19 % across the corners. The pairs bench, fed by the bias block inside the whole amplifier, reads 0.368 mS at ss_cold, 0.489 mS at tt and 0.622 mS at ff_hot on the extracted pairs (`signoff run signoff/input_pairs.toml`), with ib_pair at 1.52, 2.03 and 2.88 uA, so the row's 10 % window is missed at both extremes.
 
 **Trailing comments broke netgen.** Netgen reads words after `$` or `;` on a device line as parameters. The size reasons were moved to comment lines above the devices.
 
