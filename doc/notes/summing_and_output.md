@@ -44,6 +44,33 @@ The output-stage current is taken as the smaller of the two output devices' curr
 
 A pfet_01v8_lvt of W 10 um, L 0.35 um leaks 2.2 uA at zero vgs at ff_hot. A transmission gate on the out side of the Miller capacitors, or parking the plates at vdd, would feed such a current into gp while the residue current is 0.1 uA. The series switches now sit on the gate side, the p switch is a pfet whose parked plate is at vss, and the off pfet therefore has vgs of about -0.5 V at the trip point.
 
-A longer nulling resistor raised the phase margin at 0.9 V and tt from 74 deg (L 1 um) to 83 deg (L 4 um), but the lower zero lengthened the worst settling from 119 ns to 129 ns. The resistor stays at L 1 um.
+A longer nulling resistor raised the phase margin at 0.9 V and tt from 74 deg (L 1 um) to 83 deg (L 4 um), but the lower zero lengthened the worst settling from 119 ns to 129 ns. The resistor was first kept at L 1 um, then L 2 um, and is now L 3 um (next section).
 
 A step bench with fixed levels gave a 0.32 V top step at 1.62 V, so the step levels follow vdd.
+
+## Phase margin at the hot corners
+
+On the extracted core the phase margin was 70 deg at tt, 58.7 deg at ff_hot and 55.7 deg at the (fs, 1.98 V, 105 C) crossing, while the lowest unity-gain frequency stayed near 9 MHz. Scratch loop decks of the schematic (the loop bench's probe at 0.15, 0.5, 0.9, 1.2, 1.4, 1.6 V and VDD-0.15 V, before the cascode bias change) traced it:
+
+| Corner | Loop gain times frequency at 1 MHz, n-pair region | Same, 0.15 V | Worst margin |
+|---|---|---|---|
+| tt | 14.1 MHz | 13.3 MHz | 71.3 deg (1.4 V) |
+| (fs, 1.98 V, 105 C) | 20.3 MHz | 12.9 MHz | 58.5 deg (1.4 V) |
+
+The lowest unity-gain frequency belongs to the ends of the range, where the output device near the rail loses gain. Across the middle of the range, where the n pair holds the tail (from about 0.5 V up at the hot corners), the gain-bandwidth rises by 44 %. The n pair's transconductance at 0.9 V rises from 0.500 to 0.599 mS a device, because the beta multiplier's current goes as the thermal voltage over its res_high_po resistor, which is at its low corner there, and the MiM Miller capacitors are at their low corner too (2 fF/um2 less 11 %). The second pole does not follow, because the output devices run in strong inversion, where mobility falls at 105 C. The top cascodes in triode (xmp3 and xmp4 kept 0.04 V there) cost a further 2 to 3 deg.
+
+Fix: the cascode bias above, and the Miller return resistors at L 3 um (about 1.4 kohm), which put the left-half-plane zero near the raised crossover. On the schematic at the same corner the worst margin went from 58.5 deg to 61.6 deg with L 3 um and the new cascode bias, and to 65.1 deg with the output devices at 13 and 10 units. L 4 um gave 67.3 deg with the old bias, at the cost of a lower zero and longer settling, and was not kept.
+
+## Open-loop gain at the ends of the range
+
+The loop bench prints the loop gain at 10 Hz at every input level. With the output 0.15 V from vdd at the hot fast corners, the output pfet carries the load current (95 uA) on top of the output stage's current and leaves saturation. There the gain from gp to out falls below one, and the loop gain rests on the gn path alone. Scratch loop decks of the schematic at VDD-0.15 V:
+
+| Attempt | ff_hot | (fs, 1.98 V, 105 C) | Worst margin (fs) |
+|---|---|---|---|
+| cascode bias from the class-AB stacks, output devices 10 and 8 units | 58.4 dB | 56.6 dB | 58.7 deg |
+| 1: output devices 13 and 10 units, Miller return L 3 um | 59.0 dB | 57.2 dB | 65.1 deg |
+| 2: output stage current cut to about 0.7 of its value | 56.6 dB | 53.2 dB | 59.1 deg |
+| 3: output pfet at L 0.35 um, 13 and 16 units | 50.6 and 49.6 dB | 47.5 and 46.6 dB | 66.0 deg |
+| output pfet 16 units with the stack current cut to keep its current | 57.7 dB | 54.3 dB | 65.2 deg |
+
+Attempt 1 is the design. In the class-AB control the output nfet keeps about 0.8 of its quiescent current while the pfet sources the load (228 uA against 290 uA at ff_hot and VDD-0.15 V), so the pfet carries 321 uA there. A lower minimum current in the device that does not serve the load would relieve the pfet, but it would also let the quiescent current follow the branch current between the input regions. The open-loop gain row stays in signoff/pending.
