@@ -118,10 +118,15 @@ listed in ``signoff/pending`` and is not built yet.
      - Every operating point needs gmin stepping, so the loop bench takes about
        three times its CPU budget.
      - medium
-     - Not fixed. No net lacks a DC path and no second solution was found. Three
-       attempts (tolerances, node sets, other ratios of the class-AB devices) are
-       recorded in the design notes on the benches.
-     - run-time table in the design notes; row cpu_loop_bench in signoff/pending.
+     - Partly fixed. Two causes were in the bias block: its cascoded sinks driving
+       diode loads, and a start-up device (W 1 um, L 1 um) that can sink 0.3 mA in
+       a Newton iterate. The sinks lost their cascodes and xs1 is W 0.42 um,
+       L 4 um, after which the bias, pairs, mode switches, DAC and kit buffers
+       converge by Newton alone at 88 scratch operating points (eleven corners,
+       two modes, four inputs, summing nodes held). The whole circuit still steps,
+       with a cause in the summing and output stages that is not found.
+     - row newton_summing and cpu_loop_bench in signoff/pending; the search is in
+       the design notes on the benches.
    * - R15
      - A dummy column of the DAC with its middle diffusion floating extracts as an
        extra device, so LVS fails.
@@ -161,3 +166,67 @@ listed in ``signoff/pending`` and is not built yet.
      - medium
      - signoff/caeladr.toml and signoff/crossings.toml carry the same layout keys.
      - the rows of signoff/crossings.toml, on the extracted core.
+   * - R20
+     - The top cascodes are in triode at ff_hot (xmp4 keeps 0.07 V), so the summing
+       stage gives 0.53 Mohm against its 1.35 Mohm row and the transfer deviates by
+       1.29 mV there.
+     - serious
+     - The cascode gates follow the class-AB stack node, a replica of gp at the
+       output pfet's density, through a diode at the cascode's density and a
+       res_high_po shift carrying the bias core's current. Scratch operating
+       points of the schematic keep every top source and cascode at least 27 mV
+       above its saturation voltage at eleven corners and three inputs.
+     - rows transresistance and transresistance_gn of signoff/summing.toml at the
+       four locked corners (extracted); row linearity.
+   * - R21
+     - The bottom cascodes are near triode at ff_hot (xmn3 keeps 0.10 V).
+     - serious
+     - The same replica bias from the n stack, and the bottom mirror and cascodes
+       at W 48 um (46 mV worst margin in the same scratch runs).
+     - row transresistance_gn of signoff/summing.toml.
+   * - R22
+     - The class-AB replicas run at a fifth of the output devices' current density,
+       so the output stage's current follows the input region.
+     - medium
+     - The stack replicas carry one output unit's share of the current, and the
+       control devices run in weak inversion with replica units at their density.
+     - row output_current_spread of the quiescent bench, at 0.3 V, 0.9 V and
+       VDD-0.3 V with the load returned to the input, at every locked corner.
+   * - R25
+     - The DAC has no substrate tap, so its extraction has an untied substrate.
+     - serious
+     - A p+ tap ring around the n-well, tied to the vss shields of the output bus.
+       The bus puts vss between bot_p and bot_m on a wider pitch.
+     - lvs of trim_dac, whose extraction has the substrate on vss.
+   * - R27
+     - Block benches use ideal bias sources, held nodes, an ideal transconductor
+       and 1 fF on every net.
+     - serious
+     - The summing, pairs and carry benches run their block inside the amplifier
+       built from its leaves, fed by the bias block and loaded by the real next
+       stage, with zero-volt meters between the blocks. The loop bench drives the
+       mode and trim lines through the kit cells. The start-up bench has no
+       shunt capacitance, which the one-device DAC units no longer need. The carry
+       bench starts each operating point from node sets (row newton_summing).
+     - the benches themselves; rows of signoff/summing.toml,
+       signoff/input_pairs.toml (pending, real bias) and signoff/trim_dac.toml.
+   * - R32
+     - The phase margin falls to 58.7 deg at ff_hot and 55.7 deg at the
+       (fs, 1.98 V, 105 C) crossing.
+     - medium
+     - Traced to the gain-bandwidth across the n-pair region, which rises by 44 %
+       where the bias resistor and the MiM capacitors are both at their low corner
+       while the output pole falls with mobility, and to the triode top cascodes.
+       The cascode bias of R20, Miller return resistors at L 3 um and output
+       devices of 13 and 10 units give 63.5 deg at ff_hot and 62.9 deg at that
+       crossing (extracted core, ``signoff sim`` of the loop bench).
+     - row phase_margin at the locked corners and the crossings.
+   * - R37
+     - The CPU table cannot be met with a second DAC on today's devices.
+     - serious
+     - Each DAC unit is one device. At W 2 um, L 20 um the unit current sigma was
+       1.2 % at ss_cold against 0.70 % for the series pair, so the units grew to
+       W 6 um, L 20 um. The extracted DAC has 169 instances instead of 313.
+     - carry rows of signoff/trim_dac.toml with 64 samples; the run-time table in
+       the design notes.
+

@@ -205,7 +205,7 @@ proc runs::verdict {out config} {
 # configurations
 
 # one value of the TOML that the configurations use: a string, a number, a
-# boolean or a one-line array of those
+# boolean, or a one-line array or inline table of those
 proc runs::toml_value {text where} {
     set text [string trim $text]
     if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> body]} {
@@ -228,6 +228,21 @@ proc runs::toml_value {text where} {
             set rest [string trim $rest]
         }
         return $items
+    }
+    if {[regexp {^\{(.*)\}$} $text -> body]} {
+        set table [dict create]
+        set rest [string trim $body]
+        while {$rest ne ""} {
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*("(?:[^"\\]|\\.)*"|[^,"\[\]{}]+)\s*(?:,\s*|$)(.*)$} $rest -> key item rest]} {
+                error "runs: $where: cannot read the inline table '$text'"
+            }
+            if {[dict exists $table $key]} {
+                error "runs: $where sets $key twice"
+            }
+            dict set table $key [toml_value $item $where]
+            set rest [string trim $rest]
+        }
+        return $table
     }
     error "runs: $where: cannot read the value '$text'"
 }

@@ -193,6 +193,14 @@ test toml-values {strings, numbers, booleans and arrays are read} -body {
         [runs::toml_value true x] [runs::toml_value {["tt", "ss_cold"]} x] [runs::toml_value {[]} x]
 } -result {{a "b" c} 1.62 -20 1 {tt ss_cold} {}}
 
+test toml-inline-table {an inline table is read as a dict} -body {
+    runs::toml_value {{start_set = 2, name = "ss_hot"}} x
+} -result {start_set 2 name ss_hot}
+
+test toml-inline-table-garbled {an inline table without its equals sign fails} -body {
+    runs::toml_value {{start_set 2}} {test line 1}
+} -returnCodes error -match glob -result {*cannot read the inline table*}
+
 test toml-value-garbled {an unquoted word fails} -body {
     runs::toml_value {high} {test line 1}
 } -returnCodes error -match glob -result {*test line 1*cannot read*}
