@@ -12,7 +12,7 @@ xp2 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.5
 * degeneration
 * The current is set by the difference of 132 kohm of ndiff under xn2 and
 * 96 kohm of pdiff under xn1. Pdiff moves about twice as far as ndiff over
-* the resistor corners, so the difference falls by 7 % at the high corner and
+* the resistor corners, so the difference falls by 9 % at the high corner and
 * rises at the low one. Its temperature coefficient leaves the current at
 * about T^0.5, which is what holds the pairs' transconductance.
 xra0 degen ra_1 vss sky130_fd_pr__res_generic_nd w=1 l=280
