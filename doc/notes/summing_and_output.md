@@ -22,7 +22,7 @@ With the bottom mirror at W 24 um and L 4 um, the pole at float_bot sat near 40 
 
 With 36 uA top sources the class-AB current dropped to 14 uA when the n pair carried the tail, and the output current rose to 218 uA at 0.9 V. The top sources are now 42 uA.
 
-Newton's method does not reach the operating point of the whole amplifier even with the bias block replaced by ideal currents (tt, 0.9 V): dynamic gmin stepping fails and true gmin stepping completes. Without xabp it still needs both, and without xabp and xabn dynamic gmin stepping completes. The class-AB loops are therefore part of the cause, but not all of it, and this is not fixed.
+Newton's method does not reach the operating point of the whole amplifier even with the bias block replaced by ideal currents (tt, 0.9 V): dynamic gmin stepping fails and true gmin stepping completes. Without xabp it still needs both, and without xabp and xabn dynamic gmin stepping completes. The class-AB loops are part of the cause but not all of it. The next section has the later search, and this is still not fixed.
 
 ## Operating point
 
@@ -74,3 +74,42 @@ The loop bench prints the loop gain at 10 Hz at every input level. With the outp
 | output pfet 16 units with the stack current cut to keep its current | 57.7 dB | 54.3 dB | 65.2 deg |
 
 Attempt 1 is the design. In the class-AB control the output nfet keeps about 0.8 of its quiescent current while the pfet sources the load (228 uA against 290 uA at ff_hot and VDD-0.15 V), so the pfet carries 321 uA there. A lower minimum current in the device that does not serve the load would relieve the pfet, but it would also let the quiescent current follow the branch current between the input regions. The open-loop gain row stays in signoff/pending.
+
+
+## Newton convergence
+
+The search used scratch decks of the schematic with the sign-off header of one corner: the whole circuit as in the loop bench (probe at zero, drive mode, code 64), one `op` at each of 0.15 V, 0.9 V and VDD-0.15 V. A point counts as converged when its log shows no gmin stepping, no source stepping and no transient operating point. Unless a corner is named, the figures are at tt and 0.9 V.
+
+Newton's method alone does reach the solution, only very slowly. With `itl1` at 200000 and the stepping options off, the point at 0.9 V converged after 64734 iterations and the one at 0.15 V after about 10000. Iterates taken after a few hundred iterations lie far outside the supplies (plate_p at 9.3 V, gp at 6.2 V, top_p at -2.2 V, float_top at 3.2 V). The failure is therefore a slow crawl through far iterates, not a cycle or a second solution, and the iteration limit hides it.
+
+The region from which Newton's method converges is narrow. Node sets on gp and float_top alone are enough at 0.9 V, but only with gp within about 15 mV of its solution and float_top within about 20 mV of its own, moved together. At ff_hot the smallest set found by dropping node sets one by one from a full set had eight nets: plate_p, plate_n, ab_gate_p, ab_gate_n, float_top, float_bot, shift_mid_n and shift_p.
+
+Nets held at their solution by ideal sources show where the crawl lies.
+
+| Held nets | Newton |
+|---|---|
+| out (loop opened) | no |
+| out, gp, gn | no |
+| out, gp, gn and one of top_m, float_top or float_bot | yes |
+| out, gp, gn and one of top_p, ab_gate_p, ab_gate_n, cascode_p, cascode_n, stack_p, shift_p, ib_sump, ib_sumn | no |
+| gp and float_top | yes |
+
+With out, gp and gn held, removing xfsp or replacing the bottom mirror by an ideal current copy also converges. Removing xfsn, shorting the floating source, shorting xmn3 or xmp3, a longer or wider xfsp, a longer xmn3, or a 1:1 buffered copy of float_bot on xmn2's gate do not. The crawl therefore lies in the input-side branch, where the fixed top source feeds the floating source and the bottom mirror's diode through two cascodes, so that every net of the branch is high impedance in any iterate that turns one device of the chain off.
+
+None of the following made the whole circuit converge at tt and ff_hot.
+
+| Change | Converged points |
+|---|---|
+| gmin 1e-11 to 1e-7 S | 0 of 3 |
+| reltol 1e-3, abstol 1e-9, vntol 1e-4 | 0 of 3 |
+| compatibility mode spa in place of hsa | 0 of 3 |
+| no junction areas in the summing and output stages | 0 of 6 |
+| ideal resistors for the Miller return and shift resistors | 0 of 12 |
+| ideal resistors for the plate switches, ideal Miller capacitors | 0 of 6 |
+| 200 kohm or 1 Mohm across the floating source, 1 Mohm from gp to gn, 100 kohm from top_m to float_top | 0 of 3 |
+| cascode gates held by ideal sources | 0 of 6 |
+| class-AB gates held by ideal sources | 1 of 6 |
+| no Miller network at all | 0 of 6 (and 20 minutes of failed stepping) |
+
+In a reduced deck (summing and output stages, ideal bias currents, pairs as ideal transconductors) ideal top sources, an ideal bottom mirror, ideal cascode and class-AB gates and no Miller network together let Newton's method converge at 8 of 12 points. Putting back either the real top sources or the real bottom mirror alone took it to 0 of 12. That deck also has a false solution (out near vdd, gp and gn both at 0.42 V) that the real circuit does not have, so it only shows which parts take part.
+
