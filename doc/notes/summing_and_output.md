@@ -72,6 +72,10 @@ The loop bench prints the loop gain at 10 Hz at every input level. With the outp
 | 2: output stage current cut to about 0.7 of its value | 56.6 dB | 53.2 dB | 59.1 deg |
 | 3: output pfet at L 0.35 um, 13 and 16 units | 50.6 and 49.6 dB | 47.5 and 46.6 dB | 66.0 deg |
 | output pfet 16 units with the stack current cut to keep its current | 57.7 dB | 54.3 dB | 65.2 deg |
+| 4: class-AB control and stack units halved (xabp, xabn 12, xsp2 15, xsn2 17, xfsp 24, xfsn 1) | 59.2 dB | 57.4 dB | not run |
+| same, quartered (6, 6, 7, 8, 12, 1) | 59.6 dB | 57.8 dB | not run |
+
+Attempt 4 aimed at a lower minimum current in the output nfet, with the control devices at a higher density so that their gate voltage moves further for the same change of branch current. The scratch deck was the loop bench's probe on the schematic at one input level, with the gain read at 10 Hz. At VDD-0.15 V and ff_hot the output nfet still kept 219 uA against 228 uA before, so the gain rose by only 0.2 to 0.6 dB. At 0.15 V, where the output pfet is the device that does not serve the load, the gain fell at (fs, 1.98 V, 105 C) from 60.2 dB to 58.7 dB (halved) and 55.3 dB (quartered). The output-stage current at 0.9 V with the load to mid-supply moved from 380 uA to 365 uA at ff_hot. The change was not kept.
 
 Attempt 1 is the design. In the class-AB control the output nfet keeps about 0.8 of its quiescent current while the pfet sources the load (228 uA against 290 uA at ff_hot and VDD-0.15 V), so the pfet carries 321 uA there. A lower minimum current in the device that does not serve the load would relieve the pfet, but it would also let the quiescent current follow the branch current between the input regions. The open-loop gain row stays in signoff/pending.
 
