@@ -36,7 +36,7 @@ adigital_out [cal_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d done_d]
 set wr_singlescale
 set wr_vecnames
 save v(in) v(out) v(cal) v(done) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 125u 0 100n
+tran 20n 110u 0 100n
 let input = v(in)
 let output = v(out)
 let mode = v(cal)

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 # drive-mode offsets
 set request 25e-6
 set untrimmed_window {17e-6 24e-6}
-set residual_window {115e-6 125e-6}
+set residual_window {100e-6 110e-6}
 
 set vdd [measure::number $env(SIGNOFF_VDD) "SIGNOFF_VDD"]
 set table [measure::read_wrdata [file join $env(SIGNOFF_DIR) calibrate.txt]]

@@ -205,9 +205,9 @@ test step-schedule {a record whose steps differ from the schedule fails} -body {
 
 proc calibrate_rows {code rise_again} {
     set rows {}
-    for {set k 0} {$k <= 12500} {incr k} {
+    for {set k 0} {$k <= 11000} {incr k} {
         set t [expr {$k * 10e-9}]
-        set mode [expr {($t >= 25e-6 && $t < 95e-6) || ($rise_again && $t > 110e-6 && $t < 118e-6) ? 1.8 : 0.0}]
+        set mode [expr {($t >= 25e-6 && $t < 95e-6) || ($rise_again && $t > 105e-6 && $t < 110e-6) ? 1.8 : 0.0}]
         set finished [expr {$t >= 95e-6 ? 1.8 : 0.0}]
         if {$t < 25e-6} {
             set output [expr {0.9 - 1.2e-3}]
