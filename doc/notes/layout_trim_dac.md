@@ -92,6 +92,19 @@ Every row is met, and the widest gap of each corner comes from sample 16. The si
 
 **Different capacitance on bot_p and bot_m.** With each strap ending at its own line, bot_m's straps crossed bot_p and a shield that bot_p's did not, and bot_m carried 3.5 fF more (24.2 against 20.7 fF). Fix: the bot_p straps run on to the depth of bot_m.
 
+**The gate line settles too slowly after power-up (open).** With units of W 6 um, L 20 um the shared gate line carries the gate capacitance of 169 units, and after a 1 us supply ramp it starts near vdd, because the gates couple to the sources and the n-well. Only the bias block's 1 uA sink pulls it down, so the DAC current is still rising when the calibration starts at 25 us, and the calibrate bench at ss_cold gives a residual of 9.9 mV. A power-up deck of the schematic DAC fed by the bias block's schematic (bit lines at code 0, bot_p and bot_m held at 0.4 V, no mismatch) shows the gate line falling almost linearly and the current into bot_m settling within 1 % only late:
+
+| Corner | Gate line at 10 us | at 25 us | final | Current within 1 % after |
+|---|---|---|---|---|
+| tt | 1.604 V | 1.129 V | 0.735 V | 61.6 us |
+| ss_cold | 1.509 V | 1.216 V | 0.485 V | 77.9 us |
+| ss_hot | 1.405 V | 0.937 V | 0.669 V | 58.4 us |
+| ff_hot | 1.630 V | 1.115 V | 1.026 V | 43.6 us |
+
+The deck loads the outputs with fixed sources, so its times are longer than the calibrate bench's 53 us at ss_cold. The charge spreads over the whole swing of the gate line (about 60 pC at ss_cold, an average capacitance of 55 pF), so a pull-down that stops one threshold above vss, such as a pfet to vss, leaves about 0.4 V of the swing at ss_cold, where the gate line settles at 0.48 V, to the 1 uA sink. Near the final value the line settles with the time constant of the gate capacitance over the reference units' transconductance, about 5 us at ss_cold, so a pull-down that only removes the large-signal part still leaves 10 to 15 us of settling.
+
+**A link-current helper overshoots and oscillates at the hot corners.** The attempt separated the gate line from ib_dac by two nfets of W 0.42 um, L 15 um in series with their gates on vdd, compared a pfet of unit size with its gate on ib_dac against eight diode-connected units on the gate line, and mirrored the comparison pfet's current eight times onto the gate line with nfets of L 4 um. In the same power-up deck the gate line at ss_cold reached its final value by 8 us but undershot it, so the current reached 2.8 times its final value at 10 us and settled within 1 % only at 25.5 us (tt 31.0 us). At ss_hot and ff_hot the loop oscillated and never settled, because the link's resistance of about 1 MOhm and the gate capacitance of the comparison pfet put a pole at ib_dac near the loop's crossover. The link's drop also left a static difference of 20 to 50 mV between ib_dac and the gate line at ss_cold, a gain error of 4 to 9 % in the DAC current. Single links of L 10 to 15 um did not let ib_dac fall far enough at power-up, so the helper's pull-down stayed below 1 uA, and a single link of L 20 um gave no operating point at zero supply. The helper was not adopted.
+
 ## Checks run
 
 `signoff run signoff/trim_dac.toml -j 2` runs DRC (KLayout and Magic), LVS with the substrate on vss, extraction, the eight carry rows with 64 samples at each corner on the extracted netlist, and the planted fault dac_unit_miswired, which moves the outermost left unit of bit 6 onto src5 and fails LVS. The bench was not run at the crossings.
