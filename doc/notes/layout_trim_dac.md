@@ -105,6 +105,8 @@ The deck loads the outputs with fixed sources, so its times are longer than the 
 
 **A link-current helper overshoots and oscillates at the hot corners.** The attempt separated the gate line from ib_dac by two nfets of W 0.42 um, L 15 um in series with their gates on vdd, compared a pfet of unit size with its gate on ib_dac against eight diode-connected units on the gate line, and mirrored the comparison pfet's current eight times onto the gate line with nfets of L 4 um. In the same power-up deck the gate line at ss_cold reached its final value by 8 us but undershot it, so the current reached 2.8 times its final value at 10 us and settled within 1 % only at 25.5 us (tt 31.0 us). At ss_hot and ff_hot the loop oscillated and never settled, because the link's resistance of about 1 MOhm and the gate capacitance of the comparison pfet put a pole at ib_dac near the loop's crossover. The link's drop also left a static difference of 20 to 50 mV between ib_dac and the gate line at ss_cold, a gain error of 4 to 9 % in the DAC current. Single links of L 10 to 15 um did not let ib_dac fall far enough at power-up, so the helper's pull-down stayed below 1 uA, and a single link of L 20 um gave no operating point at zero supply. The helper was not adopted.
 
+**Three times the reference current is not enough.** In the same power-up deck, with 60 reference units, a replica of W 6.3 um and a copy of the bias block in which xn20 is W 47.25 um (3 uA), the current settled within 1 % after 26.1 us at tt, 35.1 us at ss_cold, 25.1 us at ss_hot and 18.6 us at ff_hot, against 61.6 to 77.9 us with 20 units. The gain is only about 2.2 because the 40 added units add gate capacitance too, and the 2 uA more would bring the DAC and its reference to about 9.5 uA of its 10 uA budget. This was not adopted.
+
 ## Checks run
 
 `signoff run signoff/trim_dac.toml -j 2` runs DRC (KLayout and Magic), LVS with the substrate on vss, extraction, the eight carry rows with 64 samples at each corner on the extracted netlist, and the planted fault dac_unit_miswired, which moves the outermost left unit of bit 6 onto src5 and fails LVS. The bench was not run at the crossings.
