@@ -122,11 +122,13 @@ listed in ``signoff/pending`` and is not built yet.
        diode loads, and a start-up device (W 1 um, L 1 um) that can sink 0.3 mA in
        a Newton iterate. The sinks lost their cascodes and xs1 is W 0.42 um,
        L 4 um, after which the bias, pairs, mode switches, DAC and kit buffers
-       converge by Newton alone at 88 scratch operating points (eleven corners,
-       two modes, four inputs, summing nodes held). The whole circuit still steps,
-       with a cause in the summing and output stages that is not found.
-     - row newton_summing and cpu_loop_bench in signoff/pending; the search is in
-       the design notes on the benches.
+       converge by Newton alone with the summing nodes held. In the whole circuit
+       Newton's method still crawls (about 65000 iterations at tt and 0.9 V)
+       through the summing stage's input-side branch, where the top source feeds
+       the floating source and the bottom mirror's diode through two cascodes, so
+       every operating point still falls back to gmin stepping.
+     - rows newton_summing and cpu_loop_bench in signoff/pending; the searches are
+       in the design notes on the benches and on the summing stage.
    * - R15
      - A dummy column of the DAC with its middle diffusion floating extracts as an
        extra device, so LVS fails.
