@@ -117,3 +117,53 @@ None of the following made the whole circuit converge at tt and ff_hot.
 
 In a reduced deck (summing and output stages, ideal bias currents, pairs as ideal transconductors) ideal top sources, an ideal bottom mirror, ideal cascode and class-AB gates and no Miller network together let Newton's method converge at 8 of 12 points. Putting back either the real top sources or the real bottom mirror alone took it to 0 of 12. That deck also has a false solution (out near vdd, gp and gn both at 0.42 V) that the real circuit does not have, so it only shows which parts take part.
 
+
+### Second search
+
+The second search used the same kind of deck with one `op` at 0.15 V, 0.9 V and VDD-0.15 V in drive mode and one at 0.9 V in calibration mode, and the default stepping options. As drawn, none of the 44 points of the eleven corners converges by Newton's method alone. With the summing stage replaced by ideal sources on its ports, the rest of the circuit converges at all 8 points at tt and ff_hot, so the summing stage takes part in every failure.
+
+Candidate changes in the whole circuit were run at tt (4 points) and, where the count is out of 8, at ff_hot as well.
+
+| Change | Newton |
+|---|---|
+| 1 Mohm from float_top to stack_p, or from float_bot to stack_n | 0 of 4 each |
+| pfet clamp (W 1 um, L 1 um) from float_bot to vss, gate at cascode_n, on above about 1.35 V | 0 of 4 |
+| nfet_01v8 clamp (W 0.42 um, L 1 um) from vdd to float_bot, gate at cascode_n, on below about 0.3 V | 0 of 4 |
+| pfet clamp (W 0.42 um, L 1 um) from top_m to vss, gate at ib_sump, on above about 1.63 V | 0 of 4 |
+| nfet diode from float_bot to bot_m and pfet diode from top_m to float_top (W 0.42 um, L 1 um, regular or lvt) | 0 of 8 each |
+| either diode alone (regular) | 0 of 4 each |
+| mirror diode at bot_m (xmn1 and xmn2 gates at bot_m) | no valid solution, float_top and float_bot go to vdd |
+| floating source replaced by 15 kohm | 0 of 4 |
+| cascodes, floating source and class-AB devices in strong inversion (xmp3 and xmp4 W 15 um, xmn3 and xmn4 W 6 um, xabp and xabn 4 units, xsp2 5, xsn2 6, xfsp 8, xfsn 1) | 0 of 8 |
+| the cascodes alone, or the other devices alone, at those sizes | 0 of 4 each |
+| ideal 42 uA top sources, also with an ideal copy in place of xmn2 | 0 of 8 each |
+| xmp1 or xmp2 alone ideal | 0 of 4 each |
+| 100 kohm or 20 kohm across both floating sources | 0 of 4 each |
+| 1 Mohm or 100 kohm from each of the eight nets of both branches to the far rail | 0 of 4 each |
+| `rshunt` 1 Gohm or 10 Mohm (100 kohm gives a false solution) | 0 of 4 each |
+| no junction areas in any block | 0 of 8 |
+| bias block replaced by ideal currents | 0 of 8 |
+| trim DAC removed | 0 of 4 |
+
+With the whole circuit free, no single held net makes the point at 0.9 V converge (float_top, float_bot, top_m, gp and gn were tried). Held together, gn and float_top converge, as gp and float_top did in the first search, while gp with float_bot and mp with float_top do not. A hold through 1 kohm in place of the ideal source on either net of the working pair already fails.
+
+The input-side branch was then studied with out, gp and gn held, where the first search found the crawl:
+
+| Change, with out, gp and gn held | Newton at 0.9 V |
+|---|---|
+| float_top or float_bot held through 100 ohm or 1 kohm | yes |
+| same through 10 kohm | no |
+| 1 Mohm anchors, float_bot clamps, regular diodes, 100 kohm across both floating sources or ideal top sources, as above | no |
+| xmn1 replaced by a linear voltage-controlled current | no |
+| xmn1 and xmn2 at W 12 um, L 0.5 um, or at W 4 um, L 2 um | no |
+| xfsp with its gate at float_bot in place of ab_gate_p | no |
+| floating source replaced by 15 kohm or shorted | no |
+| strong-inversion sizes as above | no |
+| bias block and input pairs both replaced by ideal currents | yes |
+| either of them real | no |
+| bias core nets (pgate, ngate, nbias) held, input pairs ideal | yes |
+| pair tail nets (psource, nsource) held, bias block ideal | no |
+
+An anchor on the input-side branch therefore works only if it is linear and no more than about 1 kohm from the exact solution, so that the 42 uA of the branch moves the net by less than about 40 mV in any iterate. A clamp that carries well under a nanoampere at the solution must sit about 0.35 V from it, where 10 kohm already fails, and a replica level off by 10 mV through 1 kohm would inject 10 uA into the mirror. Clamps and replica anchors on that branch are therefore not a fix. The bias core's own Newton path and the input pairs each move the branch far enough to lose the point even with the outputs held, so the failure is not confined to the summing stage, although the summing stage is where it turns into a crawl.
+
+The loop bench with `.option noopiter` took 235 s at tt on the extracted core and one core. It keeps that option, and the carry bench keeps its node sets. What remains is either a documented start for the benches, or a summing stage in which no branch is a series chain of source-driven devices between a fixed current source and a self-biased mirror.
