@@ -143,6 +143,7 @@ Candidate changes in the whole circuit were run at tt (4 points) and, where the 
 | `rshunt` 1 Gohm or 10 Mohm (100 kohm gives a false solution) | 0 of 4 each |
 | no junction areas in any block | 0 of 8 |
 | bias block replaced by ideal currents | 0 of 8 |
+| bias core nets (pgate, ngate, nbias) held | 0 of 4 |
 | trim DAC removed | 0 of 4 |
 
 With the whole circuit free, no single held net makes the point at 0.9 V converge (float_top, float_bot, top_m, gp and gn were tried). Held together, gn and float_top converge, as gp and float_top did in the first search, while gp with float_bot and mp with float_top do not. A hold through 1 kohm in place of the ideal source on either net of the working pair already fails.
@@ -166,4 +167,15 @@ The input-side branch was then studied with out, gp and gn held, where the first
 
 An anchor on the input-side branch therefore works only if it is linear and no more than about 1 kohm from the exact solution, so that the 42 uA of the branch moves the net by less than about 40 mV in any iterate. A clamp that carries well under a nanoampere at the solution must sit about 0.35 V from it, where 10 kohm already fails, and a replica level off by 10 mV through 1 kohm would inject 10 uA into the mirror. Clamps and replica anchors on that branch are therefore not a fix. The bias core's own Newton path and the input pairs each move the branch far enough to lose the point even with the outputs held, so the failure is not confined to the summing stage, although the summing stage is where it turns into a crawl.
 
-The loop bench with `.option noopiter` took 235 s at tt on the extracted core and one core. It keeps that option, and the carry bench keeps its node sets. What remains is either a documented start for the benches, or a summing stage in which no branch is a series chain of source-driven devices between a fixed current source and a self-biased mirror.
+The smallest deck that still fails is the summing stage alone with gp, gn and out held, the pairs and the bias block replaced by ideal currents, no trim DAC, and ib_sump and ib_sumn held at their solution. The same deck converges when the two bias diodes are driven by their 2 uA instead, so even the way an exact bias reaches the stage decides the outcome. The changes below were tried in that deck at 0.9 V. Those that help there do not help in the whole circuit at tt.
+
+| Change in the smallest deck | Smallest deck | Whole circuit |
+|---|---|---|
+| cascode_n held (cascode_p alone does not help) | yes | no |
+| bottom shift resistor shorted (cascode_n at shift_n, not a usable bias) | yes | 1 of 8 (tt, ff_hot) |
+| xbn3 replaced by an ideal 4 uA sink | yes | 0 of 4 |
+| ideal resistors for the bottom shift, or an ideal source for xbp2 | no | not run |
+
+Each block and bias net therefore narrows the region from which Newton's method converges, as the bias block's cascoded sinks did (Benches, "Every operating point needs gmin stepping"), and no single change in the summing stage was found that widens it enough for the whole circuit.
+
+The loop bench with `.option noopiter` took 235 s at tt and 300 s at ff_hot on the extracted core and one core. It keeps that option, and the carry bench keeps its node sets. What remains is either a documented start for the benches, or a summing stage in which no branch is a series chain of source-driven devices between a fixed current source and a self-biased mirror.
