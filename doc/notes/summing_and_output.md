@@ -165,7 +165,7 @@ The input-side branch was then studied with out, gp and gn held, where the first
 | bias core nets (pgate, ngate, nbias) held, input pairs ideal | yes |
 | pair tail nets (psource, nsource) held, bias block ideal | no |
 
-An anchor on the input-side branch therefore works only if it is linear and no more than about 1 kohm from the exact solution, so that the 42 uA of the branch moves the net by less than about 40 mV in any iterate. A clamp that carries well under a nanoampere at the solution must sit about 0.35 V from it, where 10 kohm already fails, and a replica level off by 10 mV through 1 kohm would inject 10 uA into the mirror. Clamps and replica anchors on that branch are therefore not a fix. The bias core's own Newton path and the input pairs each move the branch far enough to lose the point even with the outputs held, so the failure is not confined to the summing stage, although the summing stage is where it turns into a crawl.
+An anchor on the input-side branch therefore works only if it is linear and no more than about 1 kohm from the exact solution, so that the 42 uA of the branch moves the net by less than about 40 mV in any iterate. A clamp that carries well under a nanoampere at the solution must sit about 0.3 V from it, a window as wide as the 10 kohm anchor that already fails, and a replica level off by 10 mV through 1 kohm would inject 10 uA into the mirror. Clamps and replica anchors on that branch are therefore not a fix. The bias core's own Newton path and the input pairs each move the branch far enough to lose the point even with the outputs held, so the failure is not confined to the summing stage, although the summing stage is where it turns into a crawl.
 
 The smallest deck that still fails is the summing stage alone with gp, gn and out held, the pairs and the bias block replaced by ideal currents, no trim DAC, and ib_sump and ib_sumn held at their solution. The same deck converges when the two bias diodes are driven by their 2 uA instead, so even the way an exact bias reaches the stage decides the outcome. The changes below were tried in that deck at 0.9 V. Those that help there do not help in the whole circuit at tt.
 
