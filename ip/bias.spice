@@ -47,7 +47,7 @@ xn10 ib_pair nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.
 xn30 ib_sump nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 1 uA, a hair under half of xn3 for the same ratio to ib_pair as with the
 * cascodes, because ib_dac sits within 0.3 V of nbias
-xn20 ib_dac nbias vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=4 ad=4.5675 as=4.5675 pd=32.08 ps=32.08
+xn20 ib_dac nbias vss vss sky130_fd_pr__nfet_01v8 w=47.25 l=4 ad=13.7 as=13.7 pd=95.08 ps=95.08
 
 * source
 * 2 uA copy of xp1 at the same length, because the threshold moves with length

@@ -1,6 +1,7 @@
 set pitch 6.3
 set unit_w 6.0
 set unit_l 20.0
+set reference_count 60
 set switch_l 0.5
 set top_bus {src6 src5 src4 src3 src2 src1 src0 src_round ref}
 set top_pitch 0.7
@@ -13,7 +14,7 @@ set bottom_top -13.0
 
 # name, width, source, drain, gate
 set switches {
-    {xreplica 2.1 ref ib_dac vss}
+    {xreplica 6.3 ref ib_dac vss}
     {xsteer_round_dump 0.42 src_round vss cal}
     {xsteer_round_m 0.42 src_round bot_m calb}
     {xsteer0_p 0.42 src0 bot_p b0b} {xsteer0_m 0.42 src0 bot_m b0}
@@ -69,8 +70,9 @@ proc via {x y} {
 # column order from the centre outwards, the same on both sides except at the
 # centre, where bit 0 and the rounding unit share the middle pair
 proc half {side} {
+    global reference_count
     set order [list [expr {$side eq "left" ? "src0" : "src_round"}]]
-    for {set i 0} {$i < 10} {incr i} {
+    for {set i 0} {$i < $reference_count / 2} {incr i} {
         lappend order ref
     }
     for {set position 1} {$position < 64} {incr position} {
