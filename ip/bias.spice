@@ -45,8 +45,9 @@ xs5 pullup_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.5
 * summing drains, which sit 0.3 to 1.2 V above nbias.
 xn10 ib_pair nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xn30 ib_sump nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* 1 uA, a hair under half of xn3 for the same ratio to ib_pair as with the
-* cascodes, because ib_dac sits within 0.3 V of nbias
+* 3 uA for the DAC's 60 reference units, so that its gate line settles before
+* a calibration. Three times a hair under half of xn3, because ib_dac sits
+* within 0.3 V of nbias.
 xn20 ib_dac nbias vss vss sky130_fd_pr__nfet_01v8 w=47.25 l=4 ad=13.7 as=13.7 pd=95.08 ps=95.08
 
 * source
