@@ -71,7 +71,7 @@ vmeter_m dac_m bot_m 0
 .nodeset v(bot_p)={start(0.37, 0.37, 0.29, 0.35)}
 .nodeset v(gn)={start(0.62, 0.64, 0.62, 0.60)}
 .nodeset v(gp)={start(1.16, 0.87, 0.98, 1.46)}
-.nodeset v(ib_dac)={start(0.73, 0.47, 0.66, 1.05)}
+.nodeset v(ib_dac)={start(0.75, 0.48, 0.67, 1.07)}
 .nodeset v(ib_pair)={start(1.27, 0.92, 1.12, 1.66)}
 .nodeset v(ib_sumn)={start(0.59, 0.64, 0.57, 0.53)}
 .nodeset v(ib_sump)={start(1.23, 0.89, 1.08, 1.61)}

@@ -1,5 +1,5 @@
-set pitch 6.3
-set unit_w 6.0
+set pitch 8.3
+set unit_w 8.0
 set unit_l 20.0
 set reference_count 60
 set switch_l 0.5

@@ -1,6 +1,6 @@
 # writes ip/trim_dac.spice: tclsh tools/trim_dac.tcl ?output?
 
-set unit_w 6.0
+set unit_w 8.0
 set unit_l 20.0
 set switch_l 0.5
 set reference_count 60
@@ -47,8 +47,8 @@ for {set bit 6} {$bit >= 0} {incr bit -1} {
     if {$bit == 6} {
         lappend lines "* separate units, so that every bit sees the unit's model bin." \
             "* l=20 is the longest in the kit. At w=2 the unit runs near weak inversion" \
-            "* with 1.2 % current sigma at ss_cold, too much for the carry-sigma rows," \
-            "* so the unit is w=6 (0.9 %)."
+            "* with 1.2 % current sigma at ss_cold, too much for the carry-sigma rows." \
+            "* At w=6 (0.9 %) the sigma row at ss_cold still failed, so the unit is w=8."
     }
     for {set i 0} {$i < (1 << $bit)} {incr i} {
         lappend lines [unit xunit${bit}_$i src$bit]
