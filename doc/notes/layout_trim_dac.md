@@ -4,22 +4,22 @@ The DAC is drawn by layout/trim_dac.tcl, which paints diffusion, poly, contacts 
 
 ## Units
 
-Every unit of the seven bits, the rounding unit and the 60 reference units is one sky130_fd_pr__pfet_01v8 of W 6 um, L 20 um, a separate instance in the schematic (ip/trim_dac.spice, written by tools/trim_dac.tcl). All units share gate `ib_dac` and source `vdd`, and each carries 1/60 of the bias block's 3 uA (xn20), 50 nA. The reference is three times the size that matching alone needs, so that the gate line settles after power-up before the calibration starts (design failures below).
+Every unit of the seven bits, the rounding unit and the 60 reference units is one sky130_fd_pr__pfet_01v8 of W 8 um, L 20 um, a separate instance in the schematic (ip/trim_dac.spice, written by tools/trim_dac.tcl). All units share gate `ib_dac` and source `vdd`, and each carries 1/60 of the bias block's 3 uA (xn20), 50 nA. The reference is three times the size that matching alone needs, so that the gate line settles after power-up before the calibration starts (design failures below).
 
-L 20 um is the longest length in the kit's models. A unit of W 2 um has the gate area of the earlier two W 1 um devices in series but four times their W/L, so it runs nearer weak inversion with a higher gm/I and a larger current mismatch. W 6 um is the narrowest width at which the carry-sigma rows hold with margin for the 64-sample estimate (design failures below).
+L 20 um is the longest length in the kit's models. A unit of W 2 um has the gate area of the earlier two W 1 um devices in series but four times their W/L, so it runs nearer weak inversion with a higher gm/I and a larger current mismatch. The current sigma falls as one over the square root of the gate area. W 8 um is the narrowest width at which all eight carry rows hold with about 8 % margin or more for the 64-sample estimate (design failures below).
 
 | Device | Size | Reason |
 |---|---|---|
-| units and reference units | W 6 um, L 20 um | carry-sigma rows |
+| units and reference units | W 8 um, L 20 um | carry-sigma rows |
 | replica of an on switch (xreplica) | W 6.3 um, L 0.5 um | carries the whole 3 uA at the density of the switches of bits 2 to 6, so `ref` sits near their sources and the reference units see the drain voltage of the bit units |
 | steering switches of bits 2 to 6 | W 0.42 um to 6.72 um, L 0.5 um | width in proportion to the bit current, so their sources sit together |
 | steering switches of bits 0 and 1, rounding unit | W 0.42 um, L 0.5 um | minimum width |
 
-The switches work in saturation as cascodes of the units. Their densities are per unit current, which the unit size does not change, so the switch and replica sizes stay. In the schematic at tt and code 0 the sources of bits 2 to 6 sit at 1.06 to 1.16 V and `ref` at 1.14 V, while bit 0 sits at 0.99 V. The units' output resistance at L 20 um makes that 70 mV negligible.
+The switches work in saturation as cascodes of the units. Their densities are per unit current, which the unit size does not change, so the switch and replica sizes stay at any unit width. In the schematic at tt and code 0 the sources of bits 2 to 6 sit at 1.06 to 1.16 V and `ref` at 1.17 V, while bit 0 sits at 0.99 V. The units' output resistance at L 20 um makes that 70 mV negligible.
 
 ## Unit array
 
-Each unit is one column of p+ diffusion, 6 um wide, crossed by one poly plate 20 um high that is shared by the whole array. The columns stand on a 6.3 um pitch. The source diffusions at the top share an li strip under the vdd rail (metal1), and each drain at the bottom is strapped down in metal1 to one of nine metal2 bus lines (src6 to src0, src_round, ref). Every diffusion lies within 15 um of an n-well tap (LU.3), because the sources sit under the rail's tap and the drains about 8 um above the tap strip of the switch row.
+Each unit is one column of p+ diffusion, 8 um wide, crossed by one poly plate 20 um high that is shared by the whole array. The columns stand on an 8.3 um pitch. The source diffusions at the top share an li strip under the vdd rail (metal1), and each drain at the bottom is strapped down in metal1 to one of nine metal2 bus lines (src6 to src0, src_round, ref). Every diffusion lies within 15 um of an n-well tap (LU.3), because the sources sit under the rail's tap and the drains about 8 um above the tap strip of the switch row.
 
 The column order is symmetric about the centre of the array. The two middle columns hold bit 0 (left) and the rounding unit (right), and the 60 reference units follow, 30 on each side. Bits 1 to 6 then fill 63 positions on each side, outwards, with position p given to bit 6 - t, where t is the number of trailing zeros of p. Bit 6 takes the odd positions, bit 5 every fourth from the second, and so on, so each bit is spread evenly across both halves and its centroid is at the array centre.
 
@@ -44,10 +44,10 @@ Figures of the extracted layout from `signoff extract signoff/trim_dac.toml trim
 
 | Figure | Value |
 |---|---|
-| area (trim_dac.area_um2) | 53028 um2 |
+| area (trim_dac.area_um2) | 69780 um2 |
 | device instances | 209 (188 units, 17 switches, 4 dummies) |
-| wiring capacitance of bot_p | 24.0 fF |
-| wiring capacitance of bot_m | 25.2 fF |
+| wiring capacitance of bot_p | 25.6 fF |
+| wiring capacitance of bot_m | 26.8 fF |
 | coupling between bot_p and bot_m | 0.89 fF |
 
 The remaining 1.2 fF between bot_p and bot_m is mostly the rounding unit's switch, which only bot_m has, and its gate line calb.
@@ -60,20 +60,22 @@ The deck runs one operating point at each of the codes 0, 127, 63, 64, 31, 32, 9
 
 Newton's method alone does not reach the amplifier's operating point, so the deck carries node sets for every net of the amplifier, taken from an operating point of the schematic at code 0 and rounded to 10 mV, one set for each corner. The corner's start_set parameter in signoff/trim_dac.toml picks the set. The node sets only start each operating point, and no operating point in the runs below needed gmin stepping. A new corner needs its own set, or its operating points fall back to gmin stepping at about 0.7 s each.
 
-The limits are the residual budget's 0.10 mV for the widest gap and 0.025 mV for the sigma of the 63 to 64 gap, divided by the DAC step of the whole circuit at each corner (0.2077, 0.2059, 0.2481 and 0.2339 mV at tt, ss_cold, ss_hot and ff_hot), which the transfer bench prints as step_mv in `signoff run signoff/caeladr.toml` on the extracted core.
+The limits are the residual budget's 0.10 mV for the widest gap and 0.025 mV for the sigma of the 63 to 64 gap, divided by the DAC step of the whole circuit at each corner (0.2110, 0.2172, 0.2576 and 0.2339 mV at tt, ss_cold, ss_hot and ff_hot), which the transfer bench prints as step_mv on the extracted core. At ff_hot the step is now 0.2278 mV, and the tighter limit of the earlier 0.2339 mV is kept.
 
-Results of `signoff run signoff/trim_dac.toml -j 2` on the extracted DAC with 60 reference units, 64 fixed-seed samples at each corner, in nominal steps and in mV at that corner's step:
+Results of `signoff run signoff/trim_dac.toml -j 2` on the extracted DAC with W 8 um units and 60 reference units, 64 fixed-seed samples at each corner, in nominal steps and in mV at that corner's step:
 
 | Corner | Widest gap | Gap limit | Widest gap (mV) | Sigma at 63 to 64 | Sigma limit | Sigma (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.3918 | 0.4815 | 0.081 | 0.1066 | 0.1204 | 0.0221 |
-| ss_cold | 0.4437 | 0.4857 | 0.091 | 0.1228 | 0.1214 | 0.0253 |
-| ss_hot | 0.3169 | 0.4031 | 0.079 | 0.0874 | 0.1008 | 0.0217 |
-| ff_hot | 0.3362 | 0.4275 | 0.079 | 0.0889 | 0.1069 | 0.0208 |
+| tt | 0.3464 | 0.4739 | 0.073 | 0.0758 | 0.1185 | 0.0160 |
+| ss_cold | 0.3893 | 0.4604 | 0.085 | 0.0879 | 0.1151 | 0.0191 |
+| ss_hot | 0.2783 | 0.3882 | 0.072 | 0.0622 | 0.0970 | 0.0160 |
+| ff_hot | 0.2991 | 0.4275 | 0.070 | 0.0629 | 0.1069 | 0.0147 |
 
-The sigma at ss_cold misses its limit by 1.2 %, and the configuration does not sign off. The 40 added reference units renumber the flat netlist, so every fixed seed draws new values. Every figure rose by 4 to 11 % against the run with 20 reference units (sigma 0.1000, 0.1192, 0.0834 and 0.0802, widest gaps 0.30, 0.35, 0.24 and 0.24), and the widest gap of each corner now comes from sample 3. The reference current cancels in both figures, which compare steps of one code range, so the rise is taken to be the new draw and not the reference. As the design review requires for this row, the remedy is larger units, not a wider budget. The whole configuration took 1175 s of CPU time (1101 s user, 75 s system) and 9.9 min of wall time on two cores (`/usr/bin/time -v`), with the 256 bench runs taking 587 s. The schematic operating point that the node sets come from needed gmin stepping at every corner, and no operating point of the carry runs did.
+The narrowest margin is the widest gap at ss_cold, at 85 % of its limit, and the widest gap of every corner comes from sample 60. The whole configuration took 1109 s of CPU time (1039 s user, 70 s system) and 9.5 min of wall time on two cores (`/usr/bin/time -v`), with the 256 bench runs taking 557 s. The schematic operating points that the node sets come from needed gmin stepping at every corner, and no operating point of the carry runs did.
 
 ## Design failures
+
+**The carry sigma at ss_cold failed with W 6 um units.** Once the carry limits were recomputed with the DAC steps of the composite bias core, the run of the configuration on the extracted DAC with W 6 um units and 60 reference units gave a sigma of 0.1228 steps at ss_cold against 0.1151 (tt 0.1066 against 0.1185, ss_hot 0.0874 against 0.0970, ff_hot 0.0889 against 0.1069) and widest gaps of 0.3918, 0.4437, 0.3169 and 0.3362 against 0.4739, 0.4604, 0.3882 and 0.4275. The current sigma of a unit goes as one over the square root of its gate area, so W 8 um was expected to bring the sigma at ss_cold to about 0.106 steps, and the run above gives 0.0879. The reduction is larger than the area alone predicts, which is within what a new draw of 64 samples can give, and it was not examined further. As the design review requires for this row, the units grew and the budget stayed. Cause: W 6 um units. Fix: W 8 um for the bit units, the rounding unit and the reference units, with the array pitch at 8.3 um. Every row of the run holds at least 15 % margin, so W 10 um was not needed.
 
 **A W 2 um unit has more mismatch than two W 1 um devices in series.** The 64-sample schematic run at tt (`signoff sim signoff/trim_dac.toml dac_carry -j 2 --corner tt --samples 64 --schematic`) gave a carry sigma of 0.1142 steps against 0.1204, against 0.0881 for the earlier units. Scratch decks of 100 to 150 units, each into its own drain source, with the kit's mismatch at seed 1, gave the sigma of one unit's current below. The 63 to 64 gap's sigma is about sqrt(127) times that, in steps, so W 2 um would miss the sigma row at ss_cold and sit within 7 % of the other three. Cause: at the kit's longest L a single device has four times the W/L of the series pair and runs nearer weak inversion. Fix: W 6 um.
 
@@ -107,19 +109,19 @@ The deck loads the outputs with fixed sources, so its times are longer than the 
 
 **Three times the reference current in the power-up deck.** In the same power-up deck, with 60 reference units, a replica of W 6.3 um and a copy of the bias block in which xn20 is W 47.25 um (3 uA), the current settled within 1 % after 26.1 us at tt, 35.1 us at ss_cold, 25.1 us at ss_hot and 18.6 us at ff_hot, against 61.6 to 77.9 us with 20 units. The gain is only about 2.2 because the 40 added units add gate capacitance too, and the 2 uA more bring the DAC and its reference to about 9.4 uA of its 10 uA budget. Because the deck holds the outputs at fixed voltages, it reads slower than the calibrate bench, where the search only needs the current within a few percent by 35 us and within 1 % by 45 us, when its codes are far from 64.
 
-Cause of the slow gate line: 1 uA charging the gate capacitance of 169 units over the whole swing of the line. Fix: 60 reference units of the unit size and the replica at W 6.3 um, fed by xn20 at W 47.25 um (3 uA). Four times the current (80 units, 4 uA) was not tried, because it would bring the DAC to about 10.4 uA, over its budget. With the DAC extracted and the other blocks as schematics, the whole-circuit benches of `signoff sim -j 1 signoff/caeladr.toml` give:
+Cause of the slow gate line: 1 uA charging the gate capacitance of 169 units over the whole swing of the line. Fix: 60 reference units of the unit size and the replica at W 6.3 um, fed by xn20 at W 47.25 um (3 uA). Four times the current (80 units, 4 uA) was not tried, because it would bring the DAC to about 10.4 uA, over its budget. The W 8 um units carry a third more gate capacitance than the W 6 um units of these decks, and the calibration at ss_cold still ends on code 64, so the reference stays at 60 units on 3 uA. With W 8 um units, the DAC extracted and the other blocks as schematics, the whole-circuit benches of `signoff sim -j 1 signoff/caeladr.toml` give:
 
 | Bench | Corner | Samples | Result |
 |---|---|---|---|
-| calibrate | tt | none | code 64, residual 0.054 mV |
-| calibrate | ss_cold | none | code 64, residual 0.082 mV (9.9 mV before) |
-| calibrate | ss_hot | none | code 64, residual 0.080 mV |
-| calibrate | ff_hot | none | code 64, residual 0.009 mV |
-| calibrate | ss_cold | 2 | codes 55 to 71, residuals 0.038 to 0.125 mV |
+| calibrate | tt | none | code 64, residual 0.048 mV |
+| calibrate | ss_cold | none | code 64, residual 0.075 mV (9.9 mV with 20 reference units) |
+| calibrate | ss_hot | none | code 64, residual 0.074 mV |
+| calibrate | ff_hot | none | code 64, residual 0.003 mV |
+| calibrate | ss_cold | 2 | codes 55 to 71, residuals 0.022 to 0.126 mV |
 | startup | ss_cold | none | 3.64 us |
-| transfer | ss_hot | none | span 16.36 mV, step 0.2576 mV |
+| transfer | ss_hot | none | span 16.39 mV, step 0.258 mV |
 
-The residual limit is 0.6 mV, the startup limit 10 us, and every calibration finishes at 70.1 us. The calibrate row at ff_hot reads "not measured", because 0.009 mV against a 0.6 mV limit looks to signoff like a figure without its prefix, and the calibrate bench has no as_printed entry for it.
+The residual limit is 0.6 mV, the startup limit 10 us, and every calibration finishes at 70.1 us. The supply current of the schematic carry bench at code 0 changes by less than 5 nA against the W 6 um units at tt and ss_cold, because the DAC current is set by xn20 and the unit count, not by the unit size.
 
 ## Checks run
 
