@@ -227,8 +227,14 @@ listed in ``signoff/pending`` and is not built yet.
      - The CPU table cannot be met with a second DAC on today's devices.
      - serious
      - Each DAC unit is one device. At W 2 um, L 20 um the unit current sigma was
-       1.2 % at ss_cold against 0.70 % for the series pair, so the units grew to
-       W 6 um, L 20 um. The extracted DAC has 169 instances instead of 313.
-     - carry rows of signoff/trim_dac.toml with 64 samples; the run-time table in
-       the design notes.
-
+       1.2 % at ss_cold against 0.70 % for the series pair, and at W 6 um the
+       carry sigma at ss_cold missed its row on a new draw, so the units are
+       W 8 um, L 20 um. Their gate line then settled too slowly after power-up for
+       a calibration at ss_cold, so the reference has 60 units on 3 uA. The
+       extracted DAC has 209 instances instead of 313, and every operating point
+       of the carry bench converges from its node sets. The CPU table is not met,
+       because every operating point of the whole circuit still needs gmin
+       stepping (R14).
+     - carry rows of signoff/trim_dac.toml with 64 samples; calibrate bench at
+       every corner; the run-time table in the design notes (row cpu_ci_total in
+       signoff/pending).
