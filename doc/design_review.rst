@@ -148,8 +148,8 @@ listed in ``signoff/pending`` and is not built yet.
      - The carry-sigma row from eight samples flips on a new seed draw about one
        time in three.
      - medium
-     - The carry rows run on the DAC-alone bench with 64 samples at every locked
-       corner.
+     - The carry rows run on the DAC's own bench with 64 samples at every locked
+       corner, and the units grow when a row misses (W 8 um, L 20 um today).
      - carry rows of signoff/trim_dac.toml.
    * - R18
      - A fault on the phase margin never reruns the model bench, so it cannot show
