@@ -56,15 +56,17 @@ xmp3 float_top cascode_p top_m vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8
 xmp4 gp cascode_p top_p vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
 * bottom mirror
-* w/l=24 keeps it saturated at 0.3 V while the p pair adds its tail
-* (about 100 uA at ff 105 C); l=2 trades offset against the float_bot pole
-xmn1 bot_m float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* The float_bot pole sets the tail of a step from the top of the range, so
+* the mirror is no wider than saturation needs. w/l=12 keeps 68 mV above
+* vdsat with the p pair's whole tail at 0.15 V and sf_hot; l=2 trades offset
+* against that pole.
+xmn1 bot_m float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * same as xmn1
-xmn2 bot_p float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* weak inversion for headroom, l=1 for gain
-xmn3 float_bot cascode_n bot_m vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmn2 bot_p float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* weak inversion for headroom, l=1 for gain; w=32 keeps the float_bot pole up
+xmn3 float_bot cascode_n bot_m vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * same as xmn3
-xmn4 gn cascode_n bot_p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmn4 gn cascode_n bot_p vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * floating current source
 * The pfet half carries nearly all of the branch current so that float_top stays a

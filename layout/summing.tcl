@@ -5,10 +5,10 @@ set top_fingers 12
 set casp_w 7.5
 set casp_l 1
 set casp_fingers 2
-set mirror_w 12
+set mirror_w 6
 set mirror_l 2
 set mirror_fingers 2
-set casn_w 6
+set casn_w 4
 set casn_l 1
 set casn_fingers 2
 set abp_w 2
