@@ -179,3 +179,7 @@ The smallest deck that still fails is the summing stage alone with gp, gn and ou
 Each block and bias net therefore narrows the region from which Newton's method converges, as the bias block's cascoded sinks did (Benches, "Every operating point needs gmin stepping"), and no single change in the summing stage was found that widens it enough for the whole circuit.
 
 The loop bench with `.option noopiter` took 235 s at tt and 300 s at ff_hot on the extracted core and one core. It keeps that option, and the carry bench keeps its node sets. What remains is either a documented start for the benches, or a summing stage in which no branch is a series chain of source-driven devices between a fixed current source and a self-biased mirror.
+
+## Settling from the top of the range
+
+With the bottom mirror at W 48 um and the bottom cascodes at W 48 um, the model bench of a CI run at ff_hot read 135.9 ns for the transistors against 108.7 ns for the model (20.0 %, row model_settling at most 15 %). The slowest transistor step was the fall from VDD-0.15 V, which undershot by 39 mV and settled late, while the model has no such tail. Scratch step decks of the schematic at ff_hot traced it to the bottom mirror: the fall settled in 134.3 ns as drawn, 126.6 ns with the mirror at W 24 um and 124.4 ns with the cascodes at W 32 um as well, while the Miller return at L 2 um (136.2 ns), the output devices at 10 and 8 units (138.8 ns) and 2 pF on the cascode and class-AB bias nodes (134.9 ns) changed nothing. The wider mirror had halved the pole at float_bot, which carries half of the signal. Fix: the mirror at W 24 um and the cascodes at W 32 um. Scratch operating points keep them above their saturation voltage (xmn2 by 68 mV at sf_hot and 0.15 V, xmn3 by 73 mV at the (ss, 1.62 V, -20 C, low passives) crossing and VDD-0.15 V). Afterwards `signoff sim signoff/caeladr.toml model --corner ff_hot --samples 0` read 124.9 ns against 120.9 ns (3.2 %) on the extracted core, and the loop bench 67.3 deg at ff_hot.
