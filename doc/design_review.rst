@@ -219,9 +219,10 @@ listed in ``signoff/pending`` and is not built yet.
      - Traced to the gain-bandwidth across the n-pair region, which rises by 44 %
        where the bias resistor and the MiM capacitors are both at their low corner
        while the output pole falls with mobility, and to the triode top cascodes.
-       The cascode bias of R20, Miller return resistors at L 3 um and output
-       devices of 13 and 10 units give 63.5 deg at ff_hot and 62.9 deg at that
-       crossing (extracted core, ``signoff sim`` of the loop bench).
+       The cascode bias of R20, Miller return resistors at L 3 um, output
+       devices of 13 and 10 units, the composite bias core and the bottom mirror
+       back at W 24 um give 67.3 deg at ff_hot and 66.9 deg at that crossing
+       (extracted core, CI run of 2026-12-20).
      - row phase_margin at the locked corners and the crossings.
    * - R37
      - The CPU table cannot be met with a second DAC on today's devices.

@@ -27,43 +27,42 @@ In drive mode (`cal` low) the amplifier is a unity-gain buffer from `in` to `out
 
 The [datasheet](doc/datasheet.md), with its plots, and the [error budget](doc/error_budget.md) are generated from a sign-off run of every configuration by `make datasheet`, and name that run. The [search record](doc/search_record.md) calibrates the Verilog-A model 1000 times over the untrimmed spread of the same run.
 
-Figures from the `signoff run signoff/caeladr.toml` of the CI run of 2026-12-20 (`bash .ci/run` in a fresh clone with an empty HOME), at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF PASS. What stays open is listed in signoff/pending: the CPU budgets and the transresistance row of the summing stage alone.
+Figures from the `signoff run signoff/caeladr.toml` of the CI run of 2026-12-20 (`bash .ci/run` in a fresh clone with an empty HOME), at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF OPEN: every locked row is met, and what stays open is listed in signoff/pending (the open-loop gain at VDD-0.15 V, one planted fault that the model's margin no longer catches, Newton convergence of the whole circuit and the CPU budgets).
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| residual offset after calibration, under mismatch | at most 0.6 mV | 0.124 mV | ss_hot, sample 6 of 8 | extracted core |
-| offset before trim at code 64, under mismatch (reported) | none | 2.68 mV largest, 0.77 mV at tt | 32 samples | extracted core |
-| residual offset after calibration, no mismatch | at most 0.6 mV | 0.120 mV | ff_hot (0.064 to 0.120 over the corners) | extracted core |
-| calibration time, request to settled output | at most 100 us | 70.3 us | tt | extracted core |
-| unity-gain phase margin, input 0.15 V to VDD-0.15 V | at least 55 deg | 58.7 deg | ff_hot | extracted core |
-| settling of a 0.5 V step to 1 mV | at most 250 ns | 173 ns | ss_cold | extracted core |
-| deviation from a straight line, 0.15 V to VDD-0.15 V | at most 1.5 mV | 1.29 mV | ff_hot | extracted core |
-| quiescent supply current at 0.9 V | at most 650 uA | 333 uA | tt | extracted core |
-| start-up after 100 ns and 100 us supply ramps | at most 10 us | 1.72 us | ss_cold | extracted core |
-| offset shift at -20 C and 105 C after trim at 27 C (stretch) | at most 1 mV | 0.69 mV | tt, sample 8 of 8 | extracted core |
-| shift of the offset from its 0.9 V value, inputs 0.15 to 0.65 V (own row) | at most 0.5 mV | 0.24 mV | ff_hot | extracted core |
-| offset at 0.15 V and VDD-0.15 V after the trim at 0.9 V, under mismatch (reported) | none | 2.61 mV largest | tt, 8 samples | extracted core |
-| settling of the Verilog-A model against the transistors, six 0.5 V steps | within 15 % | 12.9 % (4.1 to 12.9) | ss_hot | model against extracted core |
-| phase margin of the model's fitted poles, worst input level (own row) | at least 55 deg | 64.3 deg | ff_hot | model |
+| residual offset after calibration, under mismatch | at most 0.6 mV | 0.109 mV | ss_cold, sample 7 of 8 | extracted core |
+| residual offset after calibration, no mismatch | at most 0.6 mV | 0.092 mV | ss_hot (0.046 to 0.092 over the corners) | extracted core |
+| calibration time, request to settled output | at most 100 us | 70.1 us | tt | extracted core |
+| unity-gain phase margin, input 0.15 V to VDD-0.15 V | at least 55 deg | 67.3 deg | ff_hot | extracted core |
+| settling of a 0.5 V step to 1 mV | at most 250 ns | 139 ns | ss_hot | extracted core |
+| deviation from a straight line, 0.15 V to VDD-0.15 V | at most 1.5 mV | 0.127 mV | ss_hot | extracted core |
+| quiescent supply current at 0.9 V | at most 650 uA | 403 uA | tt | extracted core |
+| start-up after 100 ns and 100 us supply ramps | at most 10 us | 3.61 us | ss_cold | extracted core |
+| loop gain at 10 Hz with the output 0.15 V from either rail (own row, pending) | at least 60 dB | 59.97 dB | ff_hot, VDD-0.15 V | extracted core |
+| output stage's current at 0.3 V and VDD-0.3 V against 0.9 V (own row) | within 25 % | 21.8 % | ss_cold | extracted core |
+| shift of the offset from its 0.9 V value, inputs 0.15 to 0.65 V (own row) | at most 0.5 mV | 0.26 mV | ss_hot | extracted core |
+| settling of the Verilog-A model against the transistors, six 0.5 V steps | within 15 % | 6.1 % (0.9 to 6.1) | ss_cold | model against extracted core |
+| phase margin of the model's fitted poles, worst input level (own row) | at least 55 deg | 72.9 deg | ff_hot | model |
 | search logic testbench and reset test in Icarus | no failures | 0 failures | | RTL |
 | routed search logic: worst setup and hold slack, route violations | at least 0 ns, none | 7998 ns, 0.182 ns, 0 | slow and fast library corners, 5 % derate | routed layout |
 
-In the same run the transfer bench also reports the trim span and step on the extracted core: +-13.1 to +-15.8 mV and 0.206 to 0.248 mV over the four corners.
+The reported rows without a limit (offset before trim, the drift stretch row and the offset at the ends of the range after a trim at 0.9 V) are in the [datasheet](doc/datasheet.md), written from the same run.
 
 The drawn blocks have their own configurations, each with DRC, LVS, extraction and rows on the block alone. Figures from `signoff run signoff/CELL.toml` in the same CI run, on the extracted layout:
 
 | Block | Area | Row | Limit | Figures |
 |---|---|---|---|---|
-| trim_dac | 11977 um2 | widest major-carry gap, 64 samples | 0.10 mV (0.40 to 0.49 steps) | 0.25 to 0.34 steps |
-| trim_dac | | sigma of the 63 to 64 gap, 64 samples | 0.025 mV (0.101 to 0.121 steps) | 0.073 to 0.096 steps |
-| input_pairs | 5290 um2 | transconductance at 0.9 V, tt, ss_cold, ff_hot | 0.441 to 0.539 mS | 0.466 to 0.490 mS |
-| summing | 7093 um2 | transresistance to gp, tt, ss_cold, ff_hot | at least 1.35 Mohm | 0.53 (ff_hot, pending) to 12.2 Mohm |
+| trim_dac | 69780 um2 | widest major-carry gap, 64 samples | 0.10 mV (0.388 to 0.474 steps) | 0.278 to 0.389 steps |
+| trim_dac | | sigma of the 63 to 64 gap, 64 samples | 0.025 mV (0.097 to 0.119 steps) | 0.062 to 0.088 steps |
+| input_pairs | 5290 um2 | transconductance at 0.9 V, tt, ss_cold, ff_hot, real bias block | 0.441 to 0.539 mS | 0.476 to 0.493 mS |
+| summing | 16794 um2 | transresistance to gp and to gn, four corners | at least 1.35 Mohm | 4.50 to 27.7 Mohm (gp), 2.66 to 6.67 Mohm (gn) |
 
-signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up and offset-shift benches on the extracted core at seven crossings of the process, supply, temperature and passive ranges (ss_cold_rlow, ff_hot_low, ff_cold_rhigh, sf_cold, fs_cold, sf_hot, fs_hot), against the same limits. Its worst figures in `signoff run signoff/crossings.toml` of the same CI run, on the extracted core: residual offset without mismatch 0.190 mV (ff_hot_low), phase margin 55.7 deg (fs_hot), settling 221 ns (sf_cold), start-up 1.84 us (sf_cold) and offset shift 0.37 mV (fs_hot).
+signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up and offset-shift benches on the extracted core at seven crossings of the process, supply, temperature and passive ranges (ss_cold_rlow, ff_hot_low, ff_cold_rhigh, sf_cold, fs_cold, sf_hot, fs_hot), against the same limits. Its worst figures in `signoff run signoff/crossings.toml` of the same CI run, on the extracted core: residual offset without mismatch 0.097 mV (sf_cold), phase margin 66.9 deg (fs_hot), settling 169 ns (sf_cold), start-up 3.88 us (sf_cold), offset shift 0.14 mV (fs_hot), and loop gain at VDD-0.15 V 58.67 dB (fs_hot, pending).
 
 ## Use
 
-The tools come with the machine: ngspice 45 with its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in $FLOW_HOME, Tcl 8.6, the SKY130 PDK in $PDK_ROOT and `signoff`, the project's sign-off command. `signoff` is required. gnuplot draws the datasheet's plots. It comes from Debian (gnuplot-nox), and .ci/run installs it when it is missing. Only a run whose last line is SIGNOFF PASS is signed off.
+The tools come with the machine: ngspice 45 with its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in $FLOW_HOME, Tcl 8.6, the SKY130 PDK in $PDK_ROOT and `signoff`, the sign-off command of the machine. `signoff` is required, and only a run whose last line is SIGNOFF PASS is signed off. gnuplot draws the datasheet's plots. It comes from Debian (gnuplot-nox), and .ci/run installs it when it is missing.
 
 Build the search logic and the three layouts, and calibrate the buffer at typical, printing the trim code, the offsets before and after trim and the calibration time:
 

@@ -10,10 +10,10 @@ The extracted core is the circuit with input_pairs, summing and trim_dac simulat
 
 | Term | mV | LSB | Run | Netlist |
 |---|---|---|---|---|
-| quantisation, half the largest DAC step | 0.124 | 0.071 | caeladr, transfer bench, largest step at ss_hot of tt, ss_cold, ss_hot and ff_hot | extracted core |
-| DAC carry gap | 0.079 | 0.045 | trim_dac, dac_carry bench, 64 samples at ss_cold | extracted block |
-| decision dead band and mode change | 0.003 | 0.002 | caeladr, calibrate bench, 4 runs without mismatch and 32 samples, worst at ff_hot | extracted core |
-| sum of the residual terms | 0.206 | 0.117 |  |  |
+| quantisation, half the largest DAC step | 0.128 | 0.073 | caeladr, transfer bench, largest step at ss_hot of tt, ss_cold, ss_hot and ff_hot | extracted core |
+| DAC carry gap | 0.085 | 0.048 | trim_dac, dac_carry bench, 64 samples at ss_cold | extracted block |
+| decision dead band and mode change | 0.000 | 0.000 | caeladr, calibrate bench, 4 runs without mismatch and 32 samples, worst at ss_cold sample 7 | extracted core |
+| sum of the residual terms | 0.214 | 0.122 |  |  |
 | specification limit | 0.600 | 0.341 |  |  |
 
 The DAC step is the transfer bench's step_mv, the offset change from code 0 to code 127 over 127 steps. With the rounding unit the search ends within half a step of zero residue.
@@ -22,32 +22,32 @@ The carry term is the larger of two figures at the worst corner: the widest majo
 
 | Corner | Step (mV) | Samples | Widest gap (steps) | Widest gap (mV) | Sigma of 63 to 64 (steps) | Four sigma (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.2077 | 64 | 0.297 | 0.062 | 0.088 | 0.073 |
-| ss_cold | 0.2059 | 64 | 0.338 | 0.070 | 0.096 | 0.079 |
-| ss_hot | 0.2481 | 64 | 0.250 | 0.062 | 0.073 | 0.072 |
-| ff_hot | 0.2339 | 64 | 0.258 | 0.060 | 0.077 | 0.072 |
+| tt | 0.2114 | 64 | 0.346 | 0.073 | 0.076 | 0.064 |
+| ss_cold | 0.2177 | 64 | 0.389 | 0.085 | 0.088 | 0.077 |
+| ss_hot | 0.2569 | 64 | 0.278 | 0.072 | 0.062 | 0.064 |
+| ff_hot | 0.2284 | 64 | 0.299 | 0.068 | 0.063 | 0.057 |
 
 No bench measures the decision dead band or the mode change apart. They are given together as the largest part of a calibrate run's residual beyond half a DAC step at its corner, over the runs without mismatch and the mismatch samples. That part also holds the run's own carry error, so counting it beside the carry term is conservative. A zero means that every residual lies within half a step.
 
-The measured residual (rows calibrated and offset_residual, calibrate bench, caeladr configuration, extracted core) is given below for comparison with the sum. The largest of all samples is 0.123 mV (ss_hot sample 6), and the largest mean plus four sigma is 0.206 mV at tt.
+The measured residual (rows calibrated and offset_residual, calibrate bench, caeladr configuration, extracted core) is given below for comparison with the sum. The largest of all samples is 0.109 mV (ss_cold sample 7), and the largest mean plus four sigma is 0.217 mV at tt.
 
 | Corner | Without mismatch (mV) | Samples | Worst sample (mV) | Mean (mV) | Sigma (mV) | Mean + 4 sigma (mV) | Mean + 4 sigma (LSB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.084 | 8 | 0.106 | 0.040 | 0.042 | 0.206 | 0.117 |
-| ss_cold | 0.088 | 8 | 0.086 | 0.062 | 0.021 | 0.145 | 0.082 |
-| ss_hot | 0.064 | 8 | 0.123 | 0.045 | 0.039 | 0.203 | 0.115 |
-| ff_hot | 0.120 | 8 | 0.107 | 0.071 | 0.024 | 0.168 | 0.095 |
+| tt | 0.067 | 8 | 0.097 | 0.054 | 0.041 | 0.217 | 0.124 |
+| ss_cold | 0.088 | 8 | 0.109 | 0.057 | 0.039 | 0.214 | 0.122 |
+| ss_hot | 0.092 | 8 | 0.101 | 0.047 | 0.038 | 0.198 | 0.113 |
+| ff_hot | 0.046 | 8 | 0.089 | 0.055 | 0.032 | 0.182 | 0.104 |
 
 ## Drive-mode error over 0.15 V to VDD-0.15 V
 
 | Term | mV | LSB | Run | Netlist |
 |---|---|---|---|---|
-| residual offset at 0.9 V, sum of the residual terms | 0.206 | 0.117 | as above |  |
-| drift at -20 C and 105 C after a trim at 27 C, four sigma | 1.293 | 0.735 | caeladr, drift bench, 8 samples at tt, worst sample 0.694 mV (tt sample 8) | extracted core |
-| offset shift across the input range, no mismatch | 0.236 | 0.134 | caeladr, shift bench, worst at ff_hot of tt, ss_cold, ss_hot and ff_hot | extracted core |
-| offset at the range ends under mismatch, four sigma | 4.579 | 2.605 | caeladr, drift bench, 8 samples at tt, worst sample 2.612 mV (tt sample 5) | extracted core |
-| gain error at the range ends | 0.106 | 0.060 | caeladr, model bench, worst at ss_hot of tt, ss_cold, ss_hot and ff_hot | model |
-| sum of the drive-mode terms | 6.420 | 3.652 |  |  |
+| residual offset at 0.9 V, sum of the residual terms | 0.214 | 0.122 | as above |  |
+| drift at -20 C and 105 C after a trim at 27 C, four sigma | 0.632 | 0.359 | caeladr, drift bench, 8 samples at tt, worst sample 0.389 mV (tt sample 3) | extracted core |
+| offset shift across the input range, no mismatch | 0.255 | 0.145 | caeladr, shift bench, worst at ss_hot of tt, ss_cold, ss_hot and ff_hot | extracted core |
+| offset at the range ends under mismatch, four sigma | 7.326 | 4.167 | caeladr, drift bench, 8 samples at tt, worst sample 3.725 mV (tt sample 2) | extracted core |
+| gain error at the range ends | 0.034 | 0.019 | caeladr, model bench, worst at ss_hot of tt, ss_cold, ss_hot and ff_hot | model |
+| sum of the drive-mode terms | 8.461 | 4.813 |  |  |
 
 The drift is the offset_drift row: the trim is found at 27 C and the offset is read again at -20 C and 105 C in the same sample. The offset shift is the offset_shift row, the largest change of the offset from its 0.9 V value at inputs of 0.15, 0.3, 0.5 and 0.65 V. The offset at the range ends is the offset_ends row, the larger offset magnitude at 0.15 V and at VDD-0.15 V after a trim at 0.9 V. It holds each sample's residual at 0.9 V as well, so the sum counts that residual twice and is an upper bound.
 

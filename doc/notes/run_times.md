@@ -1,44 +1,33 @@
 # Run times
 
-CPU time of one run of each bench on one core, ngspice 45, with the input pairs, the summing stage and the trim DAC simulated from their extracted layouts. The figures are the wall time of each run folder inside `signoff run signoff/caeladr.toml` on eight cores with about seven runs sharing them, so they are close to CPU time; the step and calibrate figures were also timed alone with `/usr/bin/time` around `signoff sim signoff/caeladr.toml BENCH --corner CORNER --samples 0`.
+Wall time of one run of each bench inside the CI run of 2026-12-20 (`bash .ci/run` in a fresh clone with an empty HOME, on eight cores), with the input pairs, the summing stage and the trim DAC simulated from their extracted layouts. The main configuration ran on all eight cores and the other configurations beside it on four, so about twelve runs shared eight cores and each figure is about 1.5 times the run's CPU time. The times are taken from the first and last file of each run folder.
 
-| Bench | CPU time | Budget |
-|---|---|---|
-| calibrate | 102 s alone at tt, 127 s under load | 120 s |
-| loop | 190 s | 30 s |
-| step | 102 s alone at ss_cold | 30 s |
-| quiescent | 36 s | 30 s |
-| startup | 50 s | 30 s |
-| shift | 19 s | 30 s |
-| transfer | 75 s | 60 s |
-| drift | 52 s | 60 s |
-| dac_carry (DAC alone) | 5.2 s | none set |
-| flow (OpenROAD, two threads) | 106 s alone (89 s of wall time) | 5 min |
-| model | 175 s at tt on an idle machine, 169 to 182 s of wall time in CI with about nine runs on eight cores | 180 s |
-| logic (Icarus) | under 1 s | none set |
+| Bench | Runs | Median | Longest | Budget (CPU, one core) |
+|---|---|---|---|---|
+| calibrate | 36 main, 7 crossings | 172 s | 216 s | 100 s |
+| loop | 4 main, 7 crossings | 425 s (461 s at the crossings) | 733 s | 40 s |
+| step | 4 main, 7 crossings | 176 s (196 s) | 208 s | 40 s |
+| quiescent | 4 | 123 s | 134 s | 40 s |
+| startup | 4 main, 7 crossings | 94 s (77 s) | 115 s | 40 s |
+| shift | 4 main, 7 crossings | 42 s (35 s) | 77 s | 40 s |
+| transfer | 4 | 116 s | 137 s | 60 s |
+| drift | 8 folders, 32 samples | 87 s | 95 s | 60 s |
+| model | 4 | 306 s | 378 s | 150 s |
+| dac_carry (trim_dac configuration) | 256 | 4 s | 13 s | none set |
+| flow (OpenROAD, two threads) | 1 | 151 s | 151 s | 5 min |
 
-The model bench spends 30 to 40 s on the operating points and AC analyses, about 100 s on the step bench's deck and about 20 s on the calibration-mode transient of the transistors. The model's own runs take under a second. Its time is therefore set by the step bench's deck, which is over its own budget for the same reason (attempts below), and the bench is listed in signoff/pending at the edge of its 180 s.
-
-Three attempts to bring the step bench toward its budget on the extracted core, each on the step deck at tt on one core with other runs beside it, changed too little:
-
-1. KLU against the sparse solver: 23.3 s and 24.6 s for the first 3 us of the deck, against 23.6 s with ngspice's default.
-2. A largest time step of 5 ns in place of 2 ns: 71 s against 81 s for the whole deck, with the settling figure 0.1 ns shorter.
-3. reltol 1e-4 in place of the project's 1e-5: 101 s against 81 s under a heavier load, with the same settling figure.
-
-On the schematics the same benches took 22 s (calibrate), 63 to 110 s (loop), 24 s (step), 10 s (quiescent) and 14 s (startup). The extracted blocks hold 689 device instances against 400 in the schematics, because every finger and every unit of the drawn blocks is its own instance, and each time point costs about 2.3 times as much. The loop bench is over its budget on the schematic too, because every one of its 62 AC analyses needs gmin stepping (bench notes).
+Every operating point and every AC analysis of the whole circuit still falls back to gmin stepping (row newton_summing of signoff/pending), which is most of the loop bench's time and much of the model, transfer, drift and shift benches'. The calibrate bench now stops at 110 us instead of 125 us, and the DAC units are one device each (209 extracted instances in the DAC instead of 313), but the wider summing devices and the larger DAC units and reference took back what that saved.
 
 ## Configurations
 
-Times from the CI run of 2026-12-20 (`bash .ci/run` in a fresh clone with an empty HOME, every configuration side by side on its share of the eight cores).
-
 | Configuration | Checks | Wall time | Cores |
 |---|---|---|---|
-| caeladr (models, four locked corners, mismatch, model, logic and flow benches, four faults) | spec 1720 s, faults 696 s | 40.3 min | 4 |
-| crossings (models, seven crossings) | spec 1106 s | 18.5 min | 3 |
-| trim_dac (analog, 64 samples at four corners, one fault) | spec 1332 s | 22.3 min | 1 |
-| input_pairs (analog, three corners) | spec 16 s, DRC 14 s | under 1 min | 1 |
-| summing (analog, three corners) | spec 16 s, DRC 13 s | under 1 min | 1 |
+| caeladr (models, four locked corners, mismatch, model, logic and flow benches, four faults) | spec 1568 s, faults about 650 s | 37.3 min | 8 |
+| crossings (models, seven crossings) | spec about 1600 s | about 27 min | 4, first in the second lane |
+| input_pairs (analog, three corners) | spec and DRC under 1 min | under 1 min | 4, second lane |
+| summing (analog, four corners) | spec and DRC under 1 min | under 1 min | 4, second lane |
+| trim_dac (analog, 64 samples at four corners, one fault) | spec about 260 s, fault 10 s | about 9 min | 4, second lane |
 
-The whole of CI took 40.7 minutes of wall time and 213 CPU-minutes (208.6 user, 4.8 system), against 30 minutes and 150 CPU-minutes. The main configuration on four cores was the last to finish, 18 minutes after the crossings, whose three cores then stood idle. The overrun is listed in signoff/pending (rows cpu_loop_bench, cpu_short_benches and cpu_ci_total).
+The whole of CI took 37.9 minutes of wall time and 271 CPU-minutes (266.6 user, 4.3 system, from the shell's `times` at the end of .ci/run), against 30 minutes and 150 CPU-minutes. The sign-off part took 2247 s. On a machine with two cores the same work would take about 135 minutes, over CI's 120, so the overrun is listed in signoff/pending (rows cpu_ci_total, cpu_loop_bench, cpu_short_benches and cpu_model_bench).
 
-`make search-record` (1000 calibrations of the model, one core) took 8.9 minutes after that run.
+Two earlier runs of the same day, before the model bench's time-out was raised to 10 minutes and before the bottom mirror went back to W 24 um, took 32.4 and 35.5 minutes and 237 and 252 CPU-minutes. In the second the model bench passed its old five-minute time-out at two corners under the shared load.
