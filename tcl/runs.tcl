@@ -204,6 +204,20 @@ proc runs::verdict {out config} {
 
 # configurations
 
+# the comma-separated items of an array or inline table, each matching item
+proc runs::toml_split {body item where what} {
+    set items {}
+    set rest [string trim $body]
+    while {$rest ne ""} {
+        if {![regexp "^((?:$item))\\s*(?:,\\s*|\$)(.*)\$" $rest -> part rest]} {
+            error "runs: $where: cannot read the $what"
+        }
+        lappend items $part
+        set rest [string trim $rest]
+    }
+    return $items
+}
+
 # one value of the TOML that the configurations use: a string, a number, a
 # boolean, or a one-line array or inline table of those
 proc runs::toml_value {text where} {
@@ -217,30 +231,22 @@ proc runs::toml_value {text where} {
     if {[string is double -strict $text]} {
         return $text
     }
+    set value {"(?:[^"\\]|\\.)*"|[^,"\[\]{}]+}
     if {[regexp {^\[(.*)\]$} $text -> body]} {
         set items {}
-        set rest [string trim $body]
-        while {$rest ne ""} {
-            if {![regexp {^("(?:[^"\\]|\\.)*"|[^,"\[\]{}]+)\s*(?:,\s*|$)(.*)$} $rest -> item rest]} {
-                error "runs: $where: cannot read the array '$text'"
-            }
+        foreach item [toml_split $body $value $where "array '$text'"] {
             lappend items [toml_value $item $where]
-            set rest [string trim $rest]
         }
         return $items
     }
     if {[regexp {^\{(.*)\}$} $text -> body]} {
         set table [dict create]
-        set rest [string trim $body]
-        while {$rest ne ""} {
-            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*("(?:[^"\\]|\\.)*"|[^,"\[\]{}]+)\s*(?:,\s*|$)(.*)$} $rest -> key item rest]} {
-                error "runs: $where: cannot read the inline table '$text'"
-            }
+        foreach item [toml_split $body "\[A-Za-z_\]\[A-Za-z0-9_\]*\\s*=\\s*(?:$value)" $where "inline table '$text'"] {
+            regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $item -> key item
             if {[dict exists $table $key]} {
                 error "runs: $where sets $key twice"
             }
             dict set table $key [toml_value $item $where]
-            set rest [string trim $rest]
         }
         return $table
     }

@@ -52,3 +52,7 @@ The remaining cause lies in the summing and output stages. With the bias block a
 **Calibration run timed out in CI.** The first CI run started the five configurations side by side, each on all eight cores, and the calibrate run at (fs, 1.98 V, 105 C) of the crossings, which takes about 230 s of CPU alone (against about 110 s at the other crossings), passed signoff's ten-minute limit under a load of 24. The same 1 fF on every net as in the start-up bench brought that run to 124 s with the same figures, but raised the run at tt from 102 s to 155 s, so it was not kept. Fix: CI gives each configuration a share of the cores (half to the main one, three eighths to the crossings, one eighth to each block), and the loop bench, the longest run, may take 20 minutes.
 
 **Output-stage current read with the load's current in it.** The quiescent bench first took the output stage's current at 0.3 V and VDD-0.3 V with the converter load returned to mid-supply, as the smaller of the two output devices' currents. At tt it moved by 32 % (162 uA at 0.9 V, 110 uA at 0.3 V, `signoff sim signoff/caeladr.toml quiescent --corner tt --samples 0` before the class-AB replicas were changed), and scratch operating points of the new stage still gave up to 39 % at ff_hot. Most of that is the load's 60 to 95 uA, which the class-AB control answers by turning down the device that does not serve it, not the input region that the row is about. Fix: from 20 us on, the deck returns the load to the input level, so the load draws no current and the row reads the stage's own quiescent current at 0.9 V, 0.3 V and VDD-0.3 V. The supply current row still reads 18 to 20 us with the load at mid-supply.
+
+**Error budget stopped on the carry configuration.** Once the carry bench gave each corner of signoff/trim_dac.toml an inline table (`params = {start_set = 0}`), the budget and datasheet writers, which read the configurations with their own small TOML reader, stopped with "cannot read the value" and four budget tests failed in a CI run from a fresh clone. Fix: tcl/runs.tcl reads one-line inline tables as dicts, with a test of a good and a garbled table.
+
+**Carry bench node sets went stale.** The carry bench starts each operating point from node sets, one per corner, taken from a schematic operating point. After the bias block lost its cascode level, the sets still named xbias.dac_casc and ngspice stopped on a node-set syntax error, so every run of `signoff sim signoff/trim_dac.toml dac_carry --corner tt --samples 4` gave no value. Fix: the sets were taken again from the schematic at each corner after every change of the bias block, the summing stage or the DAC reference. They must be refreshed whenever a net they name changes, until the whole circuit converges by Newton's method alone (row newton_summing).
