@@ -2,12 +2,12 @@ BUILD ?= build
 RTL := $(abspath rtl)
 COSIM := $(BUILD)/cosim
 
-.PHONY: all rtl layout model netlists test logic calibrate flow signoff datasheet search-record clean
+.PHONY: all rtl layout merged model netlists test logic calibrate flow signoff datasheet search-record clean
 
 LAYOUT_CELLS := trim_dac input_pairs summing
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: rtl layout model
+all: rtl layout merged model
 
 rtl: $(BUILD)/cal_search_cosim.so
 
@@ -37,6 +37,16 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null
 	test -s $@
 
+merged: $(LAYOUT_CELLS:%=$(BUILD)/merged/%.spice)
+
+# Magic's extraction of a drawn block with its parallel fingers merged, which
+# the configurations simulate in place of the finger-by-finger netlist
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds ip/%.spice signoff/%.toml tools/merge_fingers.tcl
+	mkdir -p $(BUILD)/merged
+	rm -f $@
+	signoff extract -D merged= --out $(BUILD)/extract/$* --to $(BUILD)/extracted signoff/$*.toml $*
+	tclsh tools/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
+
 netlists:
 	tclsh tools/trim_dac.tcl
 
@@ -47,13 +57,13 @@ logic:
 	verilator --lint-only -Wall rtl/cal_search.sv
 	tclsh benches/logic.tcl
 
-calibrate: rtl layout
+calibrate: rtl layout merged
 	signoff sim signoff/caeladr.toml calibrate --corner tt --samples 0
 
 flow:
 	tclsh flow/run.tcl
 
-signoff: rtl layout model
+signoff: rtl layout merged model
 	signoff run signoff/caeladr.toml
 
 # after a sign-off run of every configuration, with RUN naming that run in the documents
@@ -66,4 +76,4 @@ search-record: rtl
 	tclsh benches/search_record.tcl $(BUILD)/signoff/caeladr doc/search_record.md 250 $(if $(RUN),"$(RUN)")
 
 clean:
-	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic $(BUILD)/flow $(BUILD)/caeladr.osdi $(BUILD)/search_record $(BUILD)/doc
+	rm -rf $(COSIM) $(BUILD)/cal_search_cosim.so $(BUILD)/tests $(BUILD)/layout $(BUILD)/extract $(BUILD)/extracted $(BUILD)/merged $(BUILD)/logic $(BUILD)/flow $(BUILD)/caeladr.osdi $(BUILD)/search_record $(BUILD)/doc

@@ -3,9 +3,9 @@
 * output devices
 * 13 units of xsp1's size; l=0.5 for output resistance, as many units as the
 * output pole allows for gain with vdd-0.15 V on out at ff_hot
-xop out gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13
+xop out gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13
 * 10 units of xsn1's size, sinks the 95 uA of the load at 0.15 V and ff_hot
-xon out gn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+xon out gn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
 
 * miller capacitors
 * 2.6 pF, with xccn about 13.6 MHz unity gain

@@ -4,19 +4,19 @@
 * 2 uA, one unit for every p copy below
 xbp0 ib_sump ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 14 uA, the n stack at the output nfet's density
-xbp1 ab_gate_n ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=7
+xbp1 ab_gate_n ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=7 mult=7
 * 6 uA into the bottom cascode bias, 4 uA for the shift and 2 uA for xcn
-xbp2 shift_n ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3
+xbp2 shift_n ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 mult=3
 * 4 uA through the top shift resistor
-xbp3 cascode_p ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
+xbp3 cascode_p ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2
 * 2 uA, one unit for every n copy below
 xbn0 ib_sumn ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 12 uA, the p stack at the output pfet's density
-xbn1 ab_gate_p ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xbn1 ab_gate_p ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 mult=6
 * 6 uA out of the top cascode bias
-xbn2 shift_p ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3
+xbn2 shift_p ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3
 * 4 uA through the bottom shift resistor
-xbn3 cascode_n ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xbn3 cascode_n ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 
 * cascode bias
 * The cascode gates follow the stack nodes, which copy the output gates at
@@ -39,11 +39,11 @@ xrn2 shift_mid_n cascode_n vss sky130_fd_pr__res_high_po w=0.35 l=36
 * one output pfet unit at the output pfet's density
 xsp1 stack_p stack_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * control pfet units at xabp's density
-xsp2 ab_gate_p ab_gate_p stack_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=29
+xsp2 ab_gate_p ab_gate_p stack_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=29 mult=29
 * one output nfet unit at the output nfet's density
 xsn1 stack_n stack_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * control nfet units at xabn's density
-xsn2 ab_gate_n ab_gate_n stack_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=33
+xsn2 ab_gate_n ab_gate_n stack_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=33 mult=33
 
 * top current sources
 * 42 uA, long for a low gm per current, wide for 0.2 V of vdsat at ff_hot
@@ -72,15 +72,15 @@ xmn4 gn cascode_n bot_p vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28
 * The pfet half carries nearly all of the branch current so that float_top stays a
 * low-impedance node when the n pair takes most of the tail current.
 * twice xabp's units, so float_top sits at gp's level
-xfsp float_bot ab_gate_p float_top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=48
+xfsp float_bot ab_gate_p float_top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=48 mult=48
 * two control nfet units, so the pfet half stays on
-xfsn float_top ab_gate_n float_bot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xfsn float_top ab_gate_n float_bot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 
 * class-ab control
 * weak inversion, so the quiescent current moves little with the branch current
-xabp gn ab_gate_p gp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
+xabp gn ab_gate_p gp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24 mult=24
 * same density as xabp
-xabn gp ab_gate_n gn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24
+xabn gp ab_gate_n gn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 mult=24
 
 * miller return
 * The output stage's capacitors return to gp and gn through these resistors.
