@@ -239,3 +239,17 @@ listed in ``signoff/pending`` and is not built yet.
      - carry rows of signoff/trim_dac.toml with 64 samples; calibrate bench at
        every corner; the run-time table in the design notes (row cpu_ci_total in
        signoff/pending).
+   * - R44
+     - CI in a fresh clone with an empty HOME on eight cores took 55.0 minutes
+       and 396 CPU-minutes and failed: the crossings' loop bench at ff_cold_rhigh
+       passed its 20-minute limit when 18 of its operating points fell from
+       dynamic to true gmin stepping.
+     - serious
+     - The drawn blocks are simulated from Magic's extraction with parallel
+       fingers merged into ``m=N mult=N`` instances (642 MOSFETs become 96), which
+       ``make merged`` writes and every configuration names with ``extracted``.
+       The loop and calibrate figures at tt and the block rows are unchanged to
+       their printed digits, and the carry rows hold on their new draws.
+       ``.option klu`` gains about 3 % on the merged netlists and is not used.
+       No time limit was raised.
+     - CI_RUN_R44

@@ -64,11 +64,11 @@ signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up an
 
 The tools come with the machine: ngspice 45 with its vlnggen script, OpenVAF, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in $FLOW_HOME, Tcl 8.6, the SKY130 PDK in $PDK_ROOT and `signoff`, the sign-off command of the machine. `signoff` is required, and only a run whose last line is SIGNOFF PASS is signed off. gnuplot draws the datasheet's plots. It comes from Debian (gnuplot-nox), and .ci/run installs it when it is missing.
 
-Build the search logic and the three layouts, and calibrate the buffer at typical, printing the trim code, the offsets before and after trim and the calibration time:
+Build the search logic, the three layouts and their extracted netlists with parallel fingers merged, and calibrate the buffer at typical, printing the trim code, the offsets before and after trim and the calibration time:
 
     make calibrate
 
-Run the tests of the measurement procedures, the bench post-processing and the netlist generator (the last line counts passes and failures):
+Run the tests of the measurement procedures, the bench post-processing, the DAC netlist generator and the merge of extracted fingers (the last line counts passes and failures):
 
     make test
 
@@ -84,7 +84,7 @@ Run the tests of the measurement procedures, the bench post-processing and the n
 | benches | ngspice decks, their Tcl post-processing, and the command benches |
 | tcl | measurement procedures, the ngspice runner of the command benches, the readers of the flow's reports, and the writers of the error budget and the datasheet |
 | flow | OpenROAD flow configuration, SDC and run script of the search logic |
-| tools | generator of the DAC netlist, and the KLayout script that pictures a layout for the datasheet |
+| tools | generator of the DAC netlist, the merge of parallel fingers in an extracted netlist, and the KLayout script that pictures a layout for the datasheet |
 | layout | Magic Tcl scripts of the drawn blocks, each writing build/layout/CELL.gds |
 | tests | Tcl tests, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the locked limits, the configurations and the pending list |
