@@ -233,12 +233,13 @@ listed in ``signoff/pending`` and is not built yet.
        W 8 um, L 20 um. Their gate line then settled too slowly after power-up for
        a calibration at ss_cold, so the reference has 60 units on 3 uA. The
        extracted DAC has 209 instances instead of 313, and every operating point
-       of the carry bench converges from its node sets. The CPU table is not met,
-       because every operating point of the whole circuit still needs gmin
-       stepping (R14).
+       of the carry bench converges from its node sets. With the merged netlists
+       of R44 the CI total is met, while the loop and step benches still miss
+       their CPU budgets, because every operating point of the whole circuit
+       still needs gmin stepping (R14).
      - carry rows of signoff/trim_dac.toml with 64 samples; calibrate bench at
-       every corner; the run-time table in the design notes (row cpu_ci_total in
-       signoff/pending).
+       every corner; the run-time table in the design notes (rows
+       cpu_loop_bench and cpu_short_benches in signoff/pending).
    * - R44
      - CI in a fresh clone with an empty HOME on eight cores took 55.0 minutes
        and 396 CPU-minutes and failed: the crossings' loop bench at ff_cold_rhigh
@@ -252,4 +253,7 @@ listed in ``signoff/pending`` and is not built yet.
        their printed digits, and the carry rows hold on their new draws.
        ``.option klu`` gains about 3 % on the merged netlists and is not used.
        No time limit was raised.
-     - CI_RUN_R44
+     - CI run of 2026-12-21 from a fresh clone: 14.5 minutes and 91.6
+       CPU-minutes, the longest run 338 s against its 20-minute limit (run-time
+       table in the design notes); the side-by-side runs on both netlists in the
+       design notes on merged netlists; tests/merge.test.

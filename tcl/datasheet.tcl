@@ -283,8 +283,8 @@ The calibration at tt below is from calibrate.txt of the calibrate bench in the 
 
 Every configuration in signoff/ holds rows that its run judges. The worst figure of a row is the one nearest its limit, or the largest where the row has no limit. The Source column gives the netlist of the figure:
 
-- extracted core: [markdown::series $drawn] simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads, as the layout keys of the configuration set it. The netlist column of values.csv says schematic for such runs.
-- extracted layout: the block alone, from its extracted layout.
+- extracted core: [markdown::series $drawn] simulated from their extracted layouts (capacitance only, parallel fingers merged by tools/merge_fingers.tcl) and the other blocks from their schematics with estimated wire loads, as the layout keys of the configuration set it. The netlist column of values.csv says schematic for such runs.
+- extracted layout: the block alone, from its extracted layout with parallel fingers merged.
 - model: the Verilog-A model with the parameters that its bench fits at the same corner.
 - RTL: the search logic in Icarus.
 - routed layout: the search logic after the OpenROAD flow on sky130_fd_sc_hd.

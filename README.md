@@ -27,11 +27,11 @@ In drive mode (`cal` low) the amplifier is a unity-gain buffer from `in` to `out
 
 The [datasheet](doc/datasheet.md), with its plots, and the [error budget](doc/error_budget.md) are generated from a sign-off run of every configuration by `make datasheet`, and name that run. The [search record](doc/search_record.md) calibrates the Verilog-A model 1000 times over the untrimmed spread of the same run.
 
-Figures from the `signoff run signoff/caeladr.toml` of the CI run of 2026-12-20 (`bash .ci/run` in a fresh clone with an empty HOME), at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF OPEN: every locked row is met, and what stays open is listed in signoff/pending (the open-loop gain at VDD-0.15 V, one planted fault that the model's margin no longer catches, Newton convergence of the whole circuit and the CPU budgets).
+Figures from the `signoff run signoff/caeladr.toml` of the CI run of 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME), at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only, with parallel fingers merged into one instance each, which gives the same figures as Magic's finger-by-finger netlists), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF OPEN: every locked row is met, and what stays open is listed in signoff/pending (the open-loop gain at VDD-0.15 V, one planted fault that the model's margin no longer catches, Newton convergence of the whole circuit and the CPU budgets of the loop and step benches). That CI run took 14.5 minutes and 92 CPU-minutes on eight cores.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| residual offset after calibration, under mismatch | at most 0.6 mV | 0.109 mV | ss_cold, sample 7 of 8 | extracted core |
+| residual offset after calibration, under mismatch | at most 0.6 mV | 0.127 mV | ss_hot, sample 5 of 8 | extracted core |
 | residual offset after calibration, no mismatch | at most 0.6 mV | 0.092 mV | ss_hot (0.046 to 0.092 over the corners) | extracted core |
 | calibration time, request to settled output | at most 100 us | 70.1 us | tt | extracted core |
 | unity-gain phase margin, input 0.15 V to VDD-0.15 V | at least 55 deg | 67.3 deg | ff_hot | extracted core |
@@ -53,8 +53,8 @@ The drawn blocks have their own configurations, each with DRC, LVS, extraction a
 
 | Block | Area | Row | Limit | Figures |
 |---|---|---|---|---|
-| trim_dac | 69780 um2 | widest major-carry gap, 64 samples | 0.10 mV (0.388 to 0.474 steps) | 0.278 to 0.389 steps |
-| trim_dac | | sigma of the 63 to 64 gap, 64 samples | 0.025 mV (0.097 to 0.119 steps) | 0.062 to 0.088 steps |
+| trim_dac | 69780 um2 | widest major-carry gap, 64 samples | 0.10 mV (0.388 to 0.474 steps) | 0.277 to 0.391 steps |
+| trim_dac | | sigma of the 63 to 64 gap, 64 samples | 0.025 mV (0.097 to 0.119 steps) | 0.065 to 0.092 steps |
 | input_pairs | 5290 um2 | transconductance at 0.9 V, tt, ss_cold, ff_hot, real bias block | 0.441 to 0.539 mS | 0.476 to 0.493 mS |
 | summing | 16794 um2 | transresistance to gp and to gn, four corners | at least 1.35 Mohm | 4.50 to 27.7 Mohm (gp), 2.66 to 6.67 Mohm (gn) |
 

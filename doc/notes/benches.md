@@ -56,3 +56,5 @@ The remaining cause lies in the summing and output stages. With the bias block a
 **Error budget stopped on the carry configuration.** Once the carry bench gave each corner of signoff/trim_dac.toml an inline table (`params = {start_set = 0}`), the budget and datasheet writers, which read the configurations with their own small TOML reader, stopped with "cannot read the value" and four budget tests failed in a CI run from a fresh clone. Fix: tcl/runs.tcl reads one-line inline tables as dicts, with a test of a good and a garbled table.
 
 **Carry bench node sets went stale.** The carry bench starts each operating point from node sets, one per corner, taken from a schematic operating point. After the bias block lost its cascode level, the sets still named xbias.dac_casc and ngspice stopped on a node-set syntax error, so every run of `signoff sim signoff/trim_dac.toml dac_carry --corner tt --samples 4` gave no value. Fix: the sets were taken again from the schematic at each corner after every change of the bias block, the summing stage or the DAC reference. They must be refreshed whenever a net they name changes, until the whole circuit converges by Newton's method alone (row newton_summing).
+
+**Loop run passed its limit in a clean-clone CI.** A CI run in a fresh clone with an empty HOME took 55 minutes and 396 CPU-minutes and failed: the crossings' loop run at ff_cold_rhigh was at level 31 of 35 when it passed its 20-minute limit, after 18 of its operating points fell from dynamic to true gmin stepping. Magic's netlists of the drawn blocks had 642 MOSFETs, one for each finger, and device evaluation was most of every whole-circuit run. Fix: the configurations simulate the extracted netlists with their parallel fingers merged into `m=N mult=N` instances (96 MOSFETs), with the same figures (notes on merged netlists). The same run then took 338 s in the CI run of 2026-12-21, and the whole of CI 14.5 minutes and 92 CPU-minutes.

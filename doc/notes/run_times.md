@@ -1,33 +1,35 @@
 # Run times
 
-Wall time of one run of each bench inside the CI run of 2026-12-20 (`bash .ci/run` in a fresh clone with an empty HOME, on eight cores), with the input pairs, the summing stage and the trim DAC simulated from their extracted layouts. The main configuration ran on all eight cores and the other configurations beside it on four, so about twelve runs shared eight cores and each figure is about 1.5 times the run's CPU time. The times are taken from the first and last file of each run folder.
+Wall time of one run of each bench inside the CI run of 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME, on eight cores), with the input pairs, the summing stage and the trim DAC simulated from Magic's extraction with their parallel fingers merged (build/merged, see the notes on merged netlists). The main configuration ran on all eight cores and the other configurations beside it on four, so about twelve runs shared eight cores. The times are taken from the first and last file of each run folder. The CPU column is one run at tt with `signoff sim -j 1 signoff/caeladr.toml BENCH --corner tt --samples 0` on an otherwise quiet machine (loop, step and quiescent side by side), or, where marked, the user time of `signoff sim signoff/caeladr.toml BENCH --corner tt` with nine benches side by side, divided by its runs.
 
-| Bench | Runs | Median | Longest | Budget (CPU, one core) |
-|---|---|---|---|---|
-| calibrate | 36 main, 7 crossings | 172 s | 216 s | 100 s |
-| loop | 4 main, 7 crossings | 425 s (461 s at the crossings) | 733 s | 40 s |
-| step | 4 main, 7 crossings | 176 s (196 s) | 208 s | 40 s |
-| quiescent | 4 | 123 s | 134 s | 40 s |
-| startup | 4 main, 7 crossings | 94 s (77 s) | 115 s | 40 s |
-| shift | 4 main, 7 crossings | 42 s (35 s) | 77 s | 40 s |
-| transfer | 4 | 116 s | 137 s | 60 s |
-| drift | 8 folders, 32 samples | 87 s | 95 s | 60 s |
-| model | 4 | 306 s | 378 s | 150 s |
-| dac_carry (trim_dac configuration) | 256 | 4 s | 13 s | none set |
-| flow (OpenROAD, two threads) | 1 | 151 s | 151 s | 5 min |
+| Bench | Runs | Median | Longest | CPU at tt | Budget (CPU, one core) |
+|---|---|---|---|---|---|
+| calibrate | 36 main, 7 crossings | 53 s (54 s at the crossings) | 68 s | 41 s (marked) | 100 s |
+| loop | 4 main, 7 crossings | 185 s (91 s) | 338 s (ff_cold_rhigh) | 136 s | 40 s |
+| step | 4 main, 7 crossings | 50 s (49 s) | 58 s | 43 s | 40 s |
+| quiescent | 4 | 28 s | 39 s | 35 s | 40 s |
+| startup | 4 main, 7 crossings | 25 s (16 s) | 28 s | 34 s (marked) | 40 s |
+| shift | 4 main, 7 crossings | 8 s (4 s) | 10 s | 23 s (marked) | 40 s |
+| transfer | 4 | 36 s | 40 s | 45 s (marked) | 60 s |
+| drift | 8 folders, 32 samples | 33 s | 39 s | 28 s (marked) | 60 s |
+| model | 4 | 90 s | 110 s | 90 s (marked) | 150 s |
+| dac_carry (trim_dac configuration) | 256 | 2 s | 6 s | | none set |
+| flow (OpenROAD, two threads) | 1 | 126 s | 126 s | | 5 min |
 
-Every operating point and every AC analysis of the whole circuit still falls back to gmin stepping (row newton_summing of signoff/pending), which is most of the loop bench's time and much of the model, transfer, drift and shift benches'. The calibrate bench now stops at 110 us instead of 125 us, and the DAC units are one device each (209 extracted instances in the DAC instead of 313), but the wider summing devices and the larger DAC units and reference took back what that saved.
+Every run finished within half of its time limit: the longest, the crossings' loop run at ff_cold_rhigh, took 338 s against 20 minutes. The loop and step benches still miss their CPU budgets (rows cpu_loop_bench and cpu_short_benches of signoff/pending), because each of their operating points falls back to gmin or source stepping (row newton_summing). At ff_cold_rhigh and sf_hot some AC operating points of the loop bench fall through gmin and source stepping to a transient operating point.
 
 ## Configurations
 
-| Configuration | Checks | Wall time | Cores |
-|---|---|---|---|
-| caeladr (models, four locked corners, mismatch, model, logic and flow benches, four faults) | spec 1568 s, faults about 650 s | 37.3 min | 8 |
-| crossings (models, seven crossings) | spec about 1600 s | about 27 min | 4, first in the second lane |
-| input_pairs (analog, three corners) | spec and DRC under 1 min | under 1 min | 4, second lane |
-| summing (analog, four corners) | spec and DRC under 1 min | under 1 min | 4, second lane |
-| trim_dac (analog, 64 samples at four corners, one fault) | spec about 260 s, fault 10 s | about 9 min | 4, second lane |
+| Configuration | Checks | Wall time | CPU time | Cores |
+|---|---|---|---|---|
+| caeladr (models, four locked corners, mismatch, model, logic and flow benches, four faults) | spec 589 s, faults 234 s | 824 s | 55.7 min | 8 |
+| crossings (models, seven crossings) | spec 520 s | 520 s | 23.2 min | 4, first in the second lane |
+| input_pairs (analog, three corners) | spec and DRC 6 s | 6 s | 0.2 min | 4, second lane |
+| summing (analog, four corners) | spec and DRC 10 s | 10 s | 0.5 min | 4, second lane |
+| trim_dac (analog, 64 samples at four corners, one fault) | spec 174 s, DRC 36 s, fault 11 s | 185 s | 11.2 min | 4, second lane |
 
-The whole of CI took 37.9 minutes of wall time and 271 CPU-minutes (266.6 user, 4.3 system, from the shell's `times` at the end of .ci/run), against 30 minutes and 150 CPU-minutes. The sign-off part took 2247 s. On a machine with two cores the same work would take about 135 minutes, over CI's 120, so the overrun is listed in signoff/pending (rows cpu_ci_total, cpu_loop_bench, cpu_short_benches and cpu_model_bench).
+The CPU time of each configuration is the user and system time of its `signoff run`, which .ci/run prints beside its verdict. The second lane ended about 100 s before the main configuration.
 
-Two earlier runs of the same day, before the model bench's time-out was raised to 10 minutes and before the bottom mirror went back to W 24 um, took 32.4 and 35.5 minutes and 237 and 252 CPU-minutes. In the second the model bench passed its old five-minute time-out at two corners under the shared load.
+The whole of CI took 14.5 minutes of wall time and 91.6 CPU-minutes (89.5 user, 2.1 system, from the shell's `times` at the end of .ci/run), within 30 minutes and 150 CPU-minutes. The sign-off part took 824 s. On a machine with two cores the same work would take about 46 minutes.
+
+The CI run of 2026-12-20, before the merge, took 37.9 minutes and 271 CPU-minutes, and a run of the same commit in a fresh clone took 55 minutes and 396 CPU-minutes and failed when the crossings' loop run at ff_cold_rhigh passed its 20-minute limit.
