@@ -16,7 +16,7 @@ Wall time of one run of each bench inside the CI run of 2026-12-21 (`bash .ci/ru
 | dac_carry (trim_dac configuration) | 256 | 2 s | 6 s | | none set |
 | flow (OpenROAD, two threads) | 1 | 126 s | 126 s | | 5 min |
 
-Every run finished within half of its time limit: the longest, the crossings' loop run at ff_cold_rhigh, took 338 s against 20 minutes. The loop and step benches still miss their CPU budgets (rows cpu_loop_bench and cpu_short_benches of signoff/pending), because each of their operating points falls back to gmin or source stepping (row newton_summing). At ff_cold_rhigh and sf_hot some AC operating points of the loop bench fall through gmin and source stepping to a transient operating point.
+Every run finished within half of its time limit: the longest, the crossings' loop run at ff_cold_rhigh, took 338 s against 20 minutes. The loop and step benches still miss their CPU budgets (rows cpu_loop_bench and cpu_short_benches of signoff/pending), because each of their operating points falls back to gmin or source stepping (row newton_summing). At ff_cold_rhigh two AC operating points of the loop bench fall through gmin and source stepping to a transient operating point.
 
 ## Configurations
 
