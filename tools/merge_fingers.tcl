@@ -80,11 +80,7 @@ proc merge::netlist {text} {
     foreach line [split $text \n] {
         set trimmed [string trim $line]
         set first [string index $trimmed 0]
-        if {$trimmed eq "" || $first in {* .}} {
-            lappend out [list text $line]
-            continue
-        }
-        if {[string match -nocase {[cr]*} $trimmed]} {
+        if {$trimmed eq "" || $first in {* .} || [string match -nocase {[cr]*} $trimmed]} {
             lappend out [list text $line]
             continue
         }

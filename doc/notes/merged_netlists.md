@@ -1,6 +1,6 @@
 # Merged extracted netlists
 
-Magic's extraction writes every finger of a drawn block as its own instance, so the three drawn blocks gave 677 instances (642 MOSFETs) where their schematics have about 70 instance lines, and device evaluation was most of the time of every whole-circuit run. `make merged` runs `signoff extract` on each drawn block, with the configuration's `merged` variable set empty so that the block is extracted by Magic, and then tools/merge_fingers.tcl writes build/merged/CELL.spice. Every configuration that simulates a drawn block names that file with `extracted` in its [[cell]] entry or its [library], and signoff matches it against the schematic before it simulates it. The block's own configuration still runs DRC and LVS on the layout, so the planted fault dac_unit_miswired is still caught by LVS of the layout (`signoff run signoff/trim_dac.toml --only faults`).
+Magic's extraction writes every finger of a drawn block as its own instance, so the three drawn blocks gave 677 instances (642 MOSFETs) where their schematics have about 70 instance lines, and device evaluation was most of the time of every whole-circuit run. `make merged` runs `signoff extract` on each drawn block, with the configuration's `merged` variable set empty so that the block is extracted by Magic, and then tools/merge_fingers.tcl writes build/merged/CELL.spice. The first rule of this kind stopped at once, because `signoff extract` refuses a configuration whose `extracted` file does not exist yet. Fix: the block's configuration names the merged file through its `merged` variable, which the build sets empty for the extraction. Every configuration that simulates a drawn block names that file with `extracted` in its [[cell]] entry or its [library], and signoff matches it against the schematic before it simulates it. The block's own configuration still runs DRC and LVS on the layout, so the planted fault dac_unit_miswired is still caught by LVS of the layout (`signoff run signoff/trim_dac.toml --only faults`).
 
 ## Merge
 
