@@ -33,3 +33,5 @@ The CPU time of each configuration is the user and system time of its `signoff r
 The whole of CI took 14.5 minutes of wall time and 91.6 CPU-minutes (89.5 user, 2.1 system, from the shell's `times` at the end of .ci/run), within 30 minutes and 150 CPU-minutes. The sign-off part took 824 s. On a machine with two cores the same work would take about 46 minutes.
 
 The CI run of 2026-12-20, before the merge, took 37.9 minutes and 271 CPU-minutes, and a run of the same commit in a fresh clone took 55 minutes and 396 CPU-minutes and failed when the crossings' loop run at ff_cold_rhigh passed its 20-minute limit.
+
+A second CI run of the same day, from a fresh clone of the commit that adds only documents and a shorter branch of the merge script to the first, took 14.7 minutes and 92.6 CPU-minutes with the same verdicts. Its configurations took 838 s (caeladr), 528 s (crossings), 10 s (input_pairs), 12 s (summing) and 190 s (trim_dac), and its longest run was again the crossings' loop run at ff_cold_rhigh, 347 s.
