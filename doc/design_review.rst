@@ -126,7 +126,10 @@ listed in ``signoff/pending`` and is not built yet.
        Newton's method still crawls (about 65000 iterations at tt and 0.9 V)
        through the summing stage's input-side branch, where the top source feeds
        the floating source and the bottom mirror's diode through two cascodes, so
-       every operating point still falls back to gmin stepping.
+       every operating point still falls back to gmin stepping. The third search
+       of the summing notes cut that branch out with every gate but the top
+       source's held at its solution: it converges at 4 of 10 pair currents at
+       tt, and at all 10 only with the top source's gate held as well.
      - rows newton_summing and cpu_loop_bench in signoff/pending; the searches are
        in the design notes on the benches and on the summing stage.
    * - R15

@@ -180,6 +180,28 @@ Each block and bias net therefore narrows the region from which Newton's method 
 
 The loop bench with `.option noopiter` took 235 s at tt and 300 s at ff_hot on the extracted core and one core. It keeps that option, and the carry bench keeps its node sets. What remains is either a documented start for the benches, or a summing stage in which no branch is a series chain of source-driven devices between a fixed current source and a self-biased mirror.
 
+### Third search
+
+The third search cut the input-side branch out of the stage: a scratch deck of the schematic with the sign-off header of one corner, holding only xbp0 fed by an ideal 2 uA, xmp1, xmp3, xfsp, xfsn, xmn3 and xmn1, with ideal sources at the tt solution for 0.9 V on cascode_p (0.7255 V), cascode_n (0.9416 V), ab_gate_p (0.7633 V) and ab_gate_n (1.2251 V), an ideal current drawn from top_m in place of the n pair and 3.48 uA into bot_m in place of the p pair. One `op` was run at each of ten n-pair currents from 0 to 35 uA (0, 2, 5, 10, 15, 20, 24, 26, 28 and 35 uA), with the default stepping options. A point counts as converged as in the searches above.
+
+| Branch deck | Newton, of 10 |
+|---|---|
+| as described, tt | 4 |
+| same with the kit's ss models at -40 C and 105 C and its ff models at 105 C, 1.8 V | 2, 0, 10 |
+| ib_sump held by an ideal source in place of xbp0 and its 2 uA | 10 at each of the four |
+| reference 6, 14 or 42 uA into xbp0 at 3, 7 or 21 units (mirror 1:7, 1:3, 1:1 into the same 42 uA source) | the same ten outcomes as drawn, at each of the four corners |
+| xmp3 shorted, xfsp removed, xmp1 an ideal 42.8 uA, xmn3 shorted, xfsn removed | 10, 9, 9, 7, 2 |
+| xmp3 at W 15 um or W 20 um, xmn3 at W 8 um, xmn1 at W 12 um, L 1 um, xfsp at 8 units, xfsn at 8 units, regular-threshold xmn1, xmn3 or xmp3, no junction areas | 1 to 8 |
+| xmp1 and xbp0 regular-threshold | 0 |
+| 100 kohm or 1 Mohm across xmp3, xmn3 or the floating source, or from float_top or float_bot to a rail | 1 to 8 |
+| `itl1` 300, 1000, 5000 | 5, 5, 6 |
+| no compatibility mode, spa or hs in place of hsa, or the kit's models with rbodymod 0 | 4, the same ten outcomes |
+| real n pair (W 60 um, L 0.5 um, ideal 44.5 uA tail, inputs at 0.9 V) in place of the ideal current | fails at 0.9 V and VDD-0.15 V, converges at 0.15 V |
+
+The branch alone therefore fails, with every gate but xmp1's held at its solution. Which currents converge changes from one size to the next without a trend (4 of 10 as drawn, 1 of 10 with xmp3 at W 20 um, 8 of 10 with xfsn at 8 units), so single changes of size only move single points in and out, as in the two searches above. The one change that converges everywhere is xmp1's gate held at its solution from the first iteration. The mirror ratio does not matter: a diode of k units fed k times the current has the same iterates, so the 42 uA source sees the same wrong gate voltages in the first iterations at any ratio, and the branch, whose other nets are all set by devices in weak inversion, is thrown far enough to crawl.
+
+With the real stack and cascode bias devices in place of the held gates (ideal 2 uA into ib_sump and ib_sumn), the same ten currents converge at 4 points, with ib_sump and ib_sumn held at 2, and with cascode_n held at 10, with or without those two (ab_gate_p, ab_gate_n or cascode_p held with them instead: 3 each). The whole circuit at tt with ib_pair, ib_sump and ib_sumn held by ideal sources (and the bias block's outputs held apart from them) still steps at 0.15 V, 0.9 V and VDD-0.15 V, and also with cascode_n held. Holding the bias nets takes their own iterations out of the problem, and even then the whole circuit does not converge, so the bias distribution of the summing stage is one part of the cause that can be named, and the input pairs' and output stage's parts were not found. Row newton_summing stays in signoff/pending, and the loop bench keeps `.option noopiter`.
+
 ## Settling from the top of the range
 
 With the bottom mirror at W 48 um and the bottom cascodes at W 48 um, the model bench of a CI run at ff_hot read 135.9 ns for the transistors against 108.7 ns for the model (20.0 %, row model_settling at most 15 %). The slowest transistor step was the fall from VDD-0.15 V, which undershot by 39 mV and settled late, while the model has no such tail. Scratch step decks of the schematic at ff_hot traced it to the bottom mirror: the fall settled in 134.3 ns as drawn, 126.6 ns with the mirror at W 24 um and 124.4 ns with the cascodes at W 32 um as well, while the Miller return at L 2 um (136.2 ns), the output devices at 10 and 8 units (138.8 ns) and 2 pF on the cascode and class-AB bias nodes (134.9 ns) changed nothing. The wider mirror had halved the pole at float_bot, which carries half of the signal. Fix: the mirror at W 24 um and the cascodes at W 32 um. Scratch operating points keep them above their saturation voltage (xmn2 by 68 mV at sf_hot and 0.15 V, xmn3 by 73 mV at the (ss, 1.62 V, -20 C, low passives) crossing and VDD-0.15 V). Afterwards `signoff sim signoff/caeladr.toml model --corner ff_hot --samples 0` read 124.9 ns against 120.9 ns (3.2 %) on the extracted core, and the loop bench 67.3 deg at ff_hot.
