@@ -135,7 +135,7 @@ These items of the pending list are not rows of a configuration.
 |---|---|
 | caeladr:faults:miller_quarter_model | listed miss: the quarter Miller capacitor no longer takes the model's own margin below 55 deg (60.2 deg at ff_hot with the fault and 72.9 deg without it in the CI run of 2026-12-21), because the compensation now has 67 deg at ff_hot; the transistor row phase_margin catches the same patch (53.6 deg at ff_hot) |
 | newton_summing | every operating point of the whole circuit still needs gmin stepping, so the loop bench keeps .option noopiter and the carry bench starts from node sets: the bias block's causes are fixed, the crawl through the summing stage's input-side branch is not: that branch alone, with every gate but its top source's held, converges at 4 of 10 pair currents at tt (four searches in the bench and summing notes) |
-| cpu_loop_bench | loop bench takes 136 s of CPU at tt on the merged extracted netlists (`signoff sim -j 1 signoff/caeladr.toml loop --corner tt --samples 0`), 185 s a corner of wall time in the CI run of 2026-12-21 and at most 338 s at the crossings, against its 40 s budget: every one of its AC analyses needs gmin or source stepping (newton_summing) |
+| cpu_loop_bench | loop bench takes 136 s of CPU at tt on the merged extracted netlists (`signoff sim -j 1 signoff/caeladr.toml loop --corner tt --samples 0`), 185 s a corner of wall time in the first CI run of 2026-12-21 and at most 338 s at the crossings (420 s in the third), against its 40 s budget: every one of its AC analyses needs gmin or source stepping (newton_summing) |
 | cpu_short_benches | step bench takes 43 s of CPU at tt on the merged extracted netlists (`signoff sim -j 1 signoff/caeladr.toml step --corner tt --samples 0`) against its 40 s budget: its operating points need gmin stepping (newton_summing); quiescent 35 s, startup, shift, transfer and drift are within theirs (run-time notes) |
 | region_trim | not built yet: the later work of the specification, a second stored code per input-pair region so that the offset is trimmed across the whole input range (the p DAC with its weighting stages, the range search in the logic, the range bench and its rows, and the planted fault pdac_weight_swapped) |
 

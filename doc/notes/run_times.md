@@ -35,3 +35,5 @@ The whole of CI took 14.5 minutes of wall time and 91.6 CPU-minutes (89.5 user, 
 The CI run of 2026-12-20, before the merge, took 37.9 minutes and 271 CPU-minutes, and a run of the same commit in a fresh clone took 55 minutes and 396 CPU-minutes and failed when the crossings' loop run at ff_cold_rhigh passed its 20-minute limit.
 
 A second CI run of the same day, from a fresh clone of the commit that adds only documents and a shorter branch of the merge script to the first, took 14.7 minutes and 92.6 CPU-minutes with the same verdicts. Its configurations took 838 s (caeladr), 528 s (crossings), 10 s (input_pairs), 12 s (summing) and 190 s (trim_dac), and its longest run was again the crossings' loop run at ff_cold_rhigh, 347 s.
+
+A third CI run of the same day, from a fresh clone of the commit that adds the third Newton search of the summing notes (documents and the pending list only; circuits, benches and configurations as in the first two), took 17.7 minutes and 108.3 CPU-minutes (105.8 user, 2.5 system) with the same verdicts. Its configurations took 1006 s and 65.2 CPU-minutes (caeladr), 610 s and 27.4 (crossings), 11 s (input_pairs), 14 s (summing) and 224 s and 13.5 (trim_dac). Its longest run was the crossings' loop run at ff_cold_rhigh, 420 s against 20 minutes, and the main configuration's loop run at ff_hot took 336 s. On two cores its CPU time alone would take about 54 minutes.
