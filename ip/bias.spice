@@ -2,7 +2,7 @@
 
 * beta multiplier
 * moderate inversion at 2 uA, long for low dibl
-xn1 ngate ngate source1 vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * eight times xn1 as one device
 xn2 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58
 * long for mirror accuracy
@@ -10,23 +10,31 @@ xp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.5
 xp2 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * degeneration
-* The current is set by the difference of 132 kohm of ndiff under xn2 and
-* 96 kohm of pdiff under xn1. Pdiff moves about twice as far as ndiff over
-* the resistor corners, so the difference falls by 9 % at the high corner and
-* rises at the low one. Its temperature coefficient leaves the current at
-* about T^0.5, which is what holds the pairs' transconductance.
-xra0 degen ra_1 vss sky130_fd_pr__res_generic_nd w=1 l=280
-xra1 ra_1 ra_2 vss sky130_fd_pr__res_generic_nd w=1 l=280
-xra2 ra_2 ra_3 vss sky130_fd_pr__res_generic_nd w=1 l=280
-xra3 ra_3 vss vss sky130_fd_pr__res_generic_nd w=1 l=280
-* the hv pdiff because the 1.8 V one loses 6 % of its current in ngspice
-xrb0 source1 rb_1 vdd sky130_fd_pr__res_generic_pd__hv w=1 l=252
-xrb1 rb_1 vss vdd sky130_fd_pr__res_generic_pd__hv w=1 l=252
+xra0 degen ra_1 vss sky130_fd_pr__res_high_po w=1 l=55
+xra1 ra_1 vss vss sky130_fd_pr__res_high_po w=1 l=55
 
 * sink reference
-* xn1 sits on its resistor, so the sinks copy this undegenerated diode
-xp3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The sinks copy the core's current plus a share that goes as a gate-source
+* voltage over res_high_po. The share falls with temperature and rises at slow
+* process, where the pairs need more current for their transconductance, and
+* both parts follow the same sheet, so the res corners cover the spread.
+xp3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=4 ad=1.86 as=1.86 pd=13.38 ps=13.38
 xn3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* gate-voltage share
+* two diodes at xn3's density lift vstack to two gate-source voltages, so
+* the resistor to nbias carries about one
+xp5 vstack pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xd1 vstack vstack vmid vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xd2 vmid vmid vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrc0 vstack rc_1 vss sky130_fd_pr__res_high_po w=0.35 l=65
+xrc1 rc_1 rc_2 vss sky130_fd_pr__res_high_po w=0.35 l=65
+xrc2 rc_2 rc_3 vss sky130_fd_pr__res_high_po w=0.35 l=65
+xrc3 rc_3 rc_4 vss sky130_fd_pr__res_high_po w=0.35 l=65
+xrc4 rc_4 rc_5 vss sky130_fd_pr__res_high_po w=0.35 l=65
+xrc5 rc_5 rc_6 vss sky130_fd_pr__res_high_po w=0.35 l=65
+xrc6 rc_6 rc_7 vss sky130_fd_pr__res_high_po w=0.35 l=65
+xrc7 rc_7 nbias vss sky130_fd_pr__res_high_po w=0.35 l=65
 
 * start-up
 * weak, about 20 uA at full gate drive. It only has to lift the core off zero,
@@ -39,28 +47,45 @@ xs3 sense vss pullup_a vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2
 xs4 pullup_a vss pullup_b vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs5 pullup_b vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* supply share
+* The input pairs' tail mirror gives 15 % more current at 1.98 V than at
+* 1.62 V, so the pair and DAC references lose a share that grows with vdd.
+xv1 vsupply vsupply vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrv0 vdd rv_1 vss sky130_fd_pr__res_high_po w=0.35 l=88
+xrv1 rv_1 rv_2 vss sky130_fd_pr__res_high_po w=0.35 l=88
+xrv2 rv_2 rv_3 vss sky130_fd_pr__res_high_po w=0.35 l=88
+xrv3 rv_3 vsupply vss sky130_fd_pr__res_high_po w=0.35 l=88
+xv2 ncomp vsupply vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xp6 ncomp psource vdd vdd sky130_fd_pr__pfet_01v8 w=47 l=4 ad=13.63 as=13.63 pd=94.58 ps=94.58
+xn5 ncomp ncomp vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
 * sinks
 * no cascodes: the cascoded sinks with their diode loads kept Newton's method
 * from converging. W=30 instead of 32 takes out the dibl gain at the pair and
 * summing drains, which sit 0.3 to 1.2 V above nbias.
-xn10 ib_pair nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn10 ib_pair ncomp vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xn30 ib_sump nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 3 uA for the DAC's 60 reference units, so that its gate line settles before
 * a calibration. Three times a hair under half of xn3, because ib_dac sits
 * within 0.3 V of nbias.
-xn20 ib_dac nbias vss vss sky130_fd_pr__nfet_01v8 w=47.25 l=4 ad=13.7 as=13.7 pd=95.08 ps=95.08
+xn20 ib_dac ncomp vss vss sky130_fd_pr__nfet_01v8 w=47.25 l=4 ad=13.7 as=13.7 pd=95.08 ps=95.08
 
 * source
-* 2 uA copy of xp1 at the same length, because the threshold moves with length
-xp40 ib_sumn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn40 psource nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp41 psource psource vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp40 ib_sumn psource vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wire loads
 cw_ngate ngate vss 10f
 cw_pgate pgate vss 10f
 cw_nbias nbias vss 10f
 cw_degen degen vss 4f
-cw_source1 source1 vss 4f
 cw_sense sense vss 2f
+cw_vstack vstack vss 4f
+cw_vmid vmid vss 4f
+cw_psource psource vss 4f
+cw_vsupply vsupply vss 4f
+cw_ncomp ncomp vss 4f
 cw_ib_pair ib_pair vss 5f
 cw_ib_dac ib_dac vss 5f
 cw_ib_sump ib_sump vss 5f

@@ -2,13 +2,13 @@
 
 * bias inputs
 * 2 uA, one unit for every p copy below
-xbp0 ib_sump ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbp0 ib_sump ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 14 uA, the n stack at the output nfet's density
-xbp1 ab_gate_n ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=7 mult=7
+xbp1 ab_gate_n ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=7 mult=7
 * 6 uA into the bottom cascode bias, 4 uA for the shift and 2 uA for xcn
-xbp2 shift_n ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 mult=3
+xbp2 shift_n ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 mult=3
 * 4 uA through the top shift resistor
-xbp3 cascode_p ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2
+xbp3 cascode_p ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2
 * 2 uA, one unit for every n copy below
 xbn0 ib_sumn ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 12 uA, the p stack at the output pfet's density
@@ -24,16 +24,16 @@ xbn3 cascode_n ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 p
 * every corner. The shift is the bias core's current in a resistor of the
 * core's kind, about 0.23 V at 27 C.
 * 2 uA at xmp4's density
-xcp shift_p shift_p stack_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcp shift_p shift_p stack_p stack_p sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 58 kohm in two halves
-xrp1 cascode_p shift_mid_p vss sky130_fd_pr__res_high_po w=0.35 l=28
-xrp2 shift_mid_p shift_p vss sky130_fd_pr__res_high_po w=0.35 l=28
+xrp1 cascode_p shift_mid_p vss sky130_fd_pr__res_high_po w=0.35 l=19.4
+xrp2 shift_mid_p shift_p vss sky130_fd_pr__res_high_po w=0.35 l=19.4
 * 2 uA at xmn4's density
 xcn shift_n shift_n stack_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 74 kohm in two halves, larger than the top shift because the bottom
 * nodes must also clear the mirror's gate-source voltage
-xrn1 shift_n shift_mid_n vss sky130_fd_pr__res_high_po w=0.35 l=36
-xrn2 shift_mid_n cascode_n vss sky130_fd_pr__res_high_po w=0.35 l=36
+xrn1 shift_n shift_mid_n vss sky130_fd_pr__res_high_po w=0.35 l=41.5
+xrn2 shift_mid_n cascode_n vss sky130_fd_pr__res_high_po w=0.35 l=41.5
 
 * class-ab stacks
 * one output pfet unit at the output pfet's density
@@ -47,22 +47,22 @@ xsn2 ab_gate_n ab_gate_n stack_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0
 
 * top current sources
 * 42 uA, long for a low gm per current, wide for 0.2 V of vdsat at ff_hot
-xmp1 top_m ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=336 l=3 ad=97.44 as=97.44 pd=672.6 ps=672.6
+xmp1 top_m ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=336 l=2.5 ad=97.44 as=97.44 pd=672.6 ps=672.6
 * same as xmp1
-xmp2 top_p ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=336 l=3 ad=97.44 as=97.44 pd=672.6 ps=672.6
+xmp2 top_p ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=336 l=2.5 ad=97.44 as=97.44 pd=672.6 ps=672.6
 * weak inversion for headroom, l=1 for gain; wider lowers the top_p pole
-xmp3 float_top cascode_p top_m vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+xmp3 float_top cascode_p top_m vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.6 ps=360.6
 * same as xmp3
-xmp4 gp cascode_p top_p vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+xmp4 gp cascode_p top_p vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.6 ps=360.6
 
 * bottom mirror
 * The float_bot pole sets the tail of a step from the top of the range, so
 * the mirror is no wider than saturation needs. w/l=12 keeps 68 mV above
 * vdsat with the p pair's whole tail at 0.15 V and sf_hot; l=2 trades offset
 * against that pole.
-xmn1 bot_m float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmn1 bot_m float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1.25 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * same as xmn1
-xmn2 bot_p float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmn2 bot_p float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1.25 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * weak inversion for headroom, l=1 for gain; w=32 keeps the float_bot pole up
 xmn3 float_bot cascode_n bot_m vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * same as xmn3

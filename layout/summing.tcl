@@ -1,12 +1,12 @@
 # finger width and length (um), fingers of each device or unit
 set top_w 14
-set top_l 3
+set top_l 2.5
 set top_fingers 12
 set casp_w 7.5
 set casp_l 1
 set casp_fingers 2
-set mirror_w 6
-set mirror_l 2
+set mirror_w 7
+set mirror_l 1.25
 set mirror_fingers 2
 set casn_w 4
 set casn_l 1
@@ -25,7 +25,7 @@ set stack_p_l 0.5
 set stack_n_w 4
 set stack_n_l 0.35
 set bias_p_w 16
-set bias_p_l 3
+set bias_p_l 2.5
 set bias_n_w 8
 set bias_n_l 2
 set casbias_p_w 8
@@ -33,8 +33,8 @@ set casbias_p_l 1
 set casbias_n_w 2
 set casbias_n_l 1
 set shift_w 0.35
-set shift_p_l 28
-set shift_n_l 36
+set shift_p_l 19.4
+set shift_n_l 41.5
 set miller_w 1.41
 set miller_l 3
 
@@ -416,7 +416,7 @@ if {[catch {
 
     # top cascodes
     place vdd {top_m gp cascode_p top_p float_top} \
-        [cascode_row plvt $casp_w $casp_l cascode_p $casp_fingers 4 top_m float_top top_p gp]
+        [cascode_row plvt $casp_w $casp_l cascode_p $casp_fingers 6 top_m float_top top_p gp]
 
     # the top-source rows are wider than the cascode row below, so their far
     # corners get a well tap of their own under the first row
@@ -431,14 +431,22 @@ if {[catch {
         [quad_row plvt $top_w $top_l ib_sump $top_fingers vdd top_m top_p]]
 
     # bias, cascode bias and stack of the p side
-    place vdd {ab_gate_n shift_n cascode_p shift_p stack_p ib_sump vdd} [list \
+    place vdd {ab_gate_n shift_n cascode_p stack_p ib_sump vdd} [list \
         [list plvt $bias_p_w $bias_p_l ib_sump {ib_sump vdd cascode_p vdd shift_n vdd shift_n} {}] \
         [list plvt $bias_p_w $bias_p_l ib_sump [list {*}[lrepeat 4 ab_gate_n vdd]] {}] \
-        [list plvt $casbias_p_w $casbias_p_l shift_p {stack_p shift_p} {}] \
         [list plvt $stack_p_w $stack_p_l stack_p {vdd stack_p} {}]]
 
     # n-well over the p rows
     rect nwell [expr {$left - 0.5}] $well_bottom [expr {$right + 0.5}] [expr {$y + 0.1}]
+
+    # xcp sits in a well of its own tied to stack_p, so that no body effect
+    # adds to the two gate voltages under its sink at 1.62 V and -20 C
+    lassign [row [expr {$y + 0.3}] stack_p {shift_p stack_p} [list \
+        [list plvt $casbias_p_w $casbias_p_l shift_p {stack_p shift_p} {}]]] \
+        top row_left row_right diffusion
+    rect nwell [expr {$row_left - 0.9}] [expr {$diffusion - 0.4}] \
+        [expr {$row_right + 0.9}] [expr {$top + 0.2}]
+    set y [expr {$top + 0.25}]
 
     # spines and port labels
     foreach net [dict keys $spine_x] {
