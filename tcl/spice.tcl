@@ -48,7 +48,13 @@ proc spice::run {folder name text names} {
     close $handle
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $name.sp 2>@1} output]
+    # stdout line by line, so that a note on stderr cannot land inside a
+    # printed value once the output outgrows the pipe's buffer
+    set command [list ngspice -b $name.sp]
+    if {[auto_execok stdbuf] ne ""} {
+        set command [list stdbuf -oL {*}$command]
+    }
+    set failed [catch {exec {*}$command 2>@1} output]
     cd $here
     if {$failed} {
         set handle [open $log w]; puts $handle $output; close $handle

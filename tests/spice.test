@@ -42,6 +42,22 @@ test run-folder {ngspice runs in the folder, where its files land} -constraints 
     file exists [file join $dir here.txt]
 } -result 1
 
+test run-long-output {values stay whole when ngspice's notes come between many printed lines} -constraints ngspice -body {
+    set dir [makeDirectory spice_long]
+    set lines {interleave "v1 a 0 dc 1 pwl(0 0 1u 1)" "r1 a b 1k" "r2 b 0 1k" .control}
+    set names {}
+    for {set k 0} {$k < 20} {incr k} {
+        lappend lines "alter v1 dc = [expr {1 + $k / 100.0}]" op
+        for {set j 0} {$j < 40} {incr j} {
+            lappend lines "echo \"value_${k}_$j = \$&v(b)\""
+            lappend names value_${k}_$j
+        }
+    }
+    lappend lines .endc .end
+    set values [spice::run $dir interleave [join $lines \n] $names]
+    list [dict size $values] [expr {abs([dict get $values value_19_39] - 0.595) < 1e-9}]
+} -result {800 1}
+
 test run-broken {a deck that names a missing subcircuit fails} -constraints ngspice -body {
     set dir [makeDirectory spice_broken]
     set text "broken\nv1 a 0 1.8\nx1 a 0 nosuchcell\n.control\nop\necho \"vb = 1\"\n.endc\n.end"
