@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] dc_search.tcl]
 source [file join [file dirname [info script]] .. tcl saturation.tcl]
 
-# devices judged: every MOSFET of each block, diodes included, less these
-# schematic names (glob patterns)
+# devices judged: every MOSFET of each block less these schematic names (glob
+# patterns) and less the diode-connected ones, whose vds is their vgs
 set rule {
     bias    {xs*}       "the start-up group sits in triode or off by design"
     summing {xabp xabn} "the class-AB control pair leaves saturation by design when the output drives the load"
@@ -30,14 +30,14 @@ foreach {block patterns reason} $rule {
     set path "xdut.[lindex $instances 0]"
     set schematic [saturation::fets [saturation::read_text [file join $root ip $block.spice] "schematic of $block"] $block]
     set simulated [saturation::fets $simulated_text $block]
-    set map [saturation::map $simulated $schematic $patterns $block]
+    set map [saturation::map $simulated $schematic $patterns $block 0]
     foreach pair [dict get $map judged] {
         lassign $pair instance device
         lappend judged [list $block $path $instance $device]
         dict set fets $path.$instance [dict get $map fets $instance]
     }
     set devices [lsort -unique [lmap pair [dict get $map judged] {lindex $pair 1}]]
-    puts [format "%s: %d devices in the rule from %d simulated instances; left out %s (%s): %d instances; dummies skipped: %d" \
+    puts [format "%s: %d devices in the rule from %d simulated instances; left out %s (%s) and the diodes: %d instances; dummies skipped: %d" \
         $block [llength $devices] [llength [dict get $map judged]] [join $patterns " "] $reason \
         [llength [dict get $map left_out]] [llength [dict get $map dummies]]]
 }

@@ -136,6 +136,12 @@ proc saturation::dummy {fet} {
     expr {[dict get $fet drain] eq [dict get $fet source]}
 }
 
+# gate on drain or source: saturated by construction, since vds equals vgs
+proc saturation::diode {fet} {
+    set gate [dict get $fet gate]
+    expr {$gate eq [dict get $fet drain] || $gate eq [dict get $fet source]}
+}
+
 proc saturation::excluded {name patterns} {
     foreach pattern $patterns {
         if {[string match -nocase $pattern $name]} {
@@ -147,9 +153,10 @@ proc saturation::excluded {name patterns} {
 
 # simulated MOSFETs of a block onto its schematic devices by terminals. Several
 # instances may map to one device (fingers with unequal junction areas), and
-# schematic devices on the same terminals become one device named a+b. Returns
-# a dict of judged ({instance device} pairs), fets, left_out and dummies.
-proc saturation::map {simulated schematic patterns block} {
+# schematic devices on the same terminals become one device named a+b. With
+# diodes 0, diode-connected devices are left out too. Returns a dict of judged
+# ({instance device} pairs), fets, left_out and dummies.
+proc saturation::map {simulated schematic patterns block {diodes 1}} {
     set groups [dict create]
     foreach fet $schematic {
         dict lappend groups [key $fet] [dict get $fet name]
@@ -199,7 +206,7 @@ proc saturation::map {simulated schematic patterns block} {
         foreach name $names {
             dict set matched $name 1
         }
-        if {[lindex $out 0]} {
+        if {[lindex $out 0] || (!$diodes && [diode $fet])} {
             lappend left_out $instance
         } else {
             lappend judged [list $instance [join $names +]]
@@ -211,7 +218,7 @@ proc saturation::map {simulated schematic patterns block} {
     set missing {}
     foreach fet $schematic {
         set name [dict get $fet name]
-        if {![excluded $name $patterns] && ![dict exists $matched $name]} {
+        if {![excluded $name $patterns] && ($diodes || ![diode $fet]) && ![dict exists $matched $name]} {
             lappend missing $name
         }
     }

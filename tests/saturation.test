@@ -62,6 +62,17 @@ test saturation-map-schematic-itself {a schematic maps onto itself name for name
     dict get [saturation::map $fets $fets {xs*} blk] judged
 } -result {{xm1 xm1} {xm2 xm2} {xm3 xm3} {xp1 xp1} {xp2 xp2}}
 
+test saturation-map-diodes-out {with diodes 0, the diode-connected xm1 and xp2 are left out and the rest stay judged} -body {
+    set fets [saturation::fets [sat_case schematic.spice] blk]
+    set map [saturation::map $fets $fets {xs*} blk 0]
+    list [dict get $map judged] [lsort [dict get $map left_out]]
+} -result {{{xm2 xm2} {xm3 xm3} {xp1 xp1}} {xm1 xp2 xs1}}
+
+test saturation-diode-swapped {a diode whose gate sits on its source side after extraction is still a diode} -body {
+    list [saturation::diode {name x1 drain a gate b source b bulk vss model m}] \
+        [saturation::diode {name x2 drain a gate b source c bulk vss model m}]
+} -result {1 0}
+
 test saturation-map-unmatched {an extracted device that matches no schematic device fails} -body {
     sat_map [string map [list "Cw0" "X11 out bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2\nCw0"] [sat_case extracted.spice]]
 } -returnCodes error -match glob -result {*1 simulated MOSFET(s) of blk match no schematic device: x11 *}
