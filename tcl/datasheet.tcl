@@ -222,6 +222,9 @@ set grid
 set key bottom left
 plot [join $curves {, }]" [file join $plots transfer.png]
 
+    # noise and supply rejection at each corner, with its two plots
+    set noise_text [sheet::noise_section $out $corners $plots $core $origin]
+
     # layouts of the drawn blocks
     set layout_rows {}
     foreach cell $drawn {
@@ -281,7 +284,7 @@ The calibration at tt below is from calibrate.txt of the calibrate bench in the 
 
 ## Results
 
-Every configuration in signoff/ holds rows that its run judges. The worst figure of a row is the one nearest its limit, or the largest where the row has no limit. The Source column gives the netlist of the figure:
+Every configuration in signoff/ holds rows that its run judges. The worst figure of a row is the one nearest its limit, or the largest where the row has no limit (the smallest for a rejection, where more is better). The Source column gives the netlist of the figure:
 
 - extracted core: [markdown::series $drawn] simulated from their extracted layouts (capacitance only, parallel fingers merged by tools/merge_fingers.tcl) and the other blocks from their schematics with estimated wire loads, as the layout keys of the configuration set it. The netlist column of values.csv says schematic for such runs.
 - extracted layout: the block alone, from its extracted layout with parallel fingers merged.
@@ -325,6 +328,7 @@ The trim holds at the input level where it was found. At 0.15 V and at VDD-0.15 
 
 The quiescent supply current, DAC included, is [markdown::figure $current] uA at $current_where with the input at 0.9 V (quiescent bench, caeladr configuration, $core).
 
+$noise_text
 ## Verilog-A model
 
 The model covers offset against trim code, gain, two poles at three input levels, slew, rail limits and the open-loop rate in calibration mode. The model bench fits its parameters to the transistors ($core) at each corner and then runs the step bench's deck and a calibration-mode transient on both. The parameters below are as the model bench printed them.

@@ -4,9 +4,24 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 source [file join [file dirname [file normalize [info script]]] runs.tcl]
 source [file join [file dirname [file normalize [info script]]] terms.tcl]
 source [file join [file dirname [file normalize [info script]]] markdown.tcl]
+source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
 namespace eval sheet {
     variable renderer [file join [file dirname [file dirname [file normalize [info script]]]] tools layout_png.py]
+
+    # rows without a limit whose smallest figure is the worst, as patterns
+    # of their names: the larger a rejection, the better
+    variable smaller_worse {supply_rejection_*}
+
+    # figures of the noise bench: printed name, meaning and unit
+    variable noise_figures {
+        noise_1k_nv  "input-referred noise density at 1 kHz" nV/rtHz
+        noise_1m_nv  "input-referred noise density at 1 MHz" nV/rtHz
+        noise_out_uv "output noise, 10 Hz to 1 GHz"          "uV rms"
+        psrr_10_db   "rejection of vdd at 10 Hz"             dB
+        psrr_100k_db "rejection of vdd at 100 kHz"           dB
+        psrr_1m_db   "rejection of vdd at 1 MHz"             dB
+    }
 }
 
 # ports
@@ -78,8 +93,18 @@ proc sheet::limit_text {spec} {
 }
 
 # worst line of a row, given as a flat list of where and value: the one
-# nearest its limit, or the largest where a row has no limit
+# nearest its limit, or the largest where a row has no limit, except the
+# smallest for the rows of smaller_worse
 proc sheet::row_worst {spec pairs} {
+    variable smaller_worse
+    set smaller 0
+    if {[dict exists $spec name]} {
+        foreach pattern $smaller_worse {
+            if {[string match $pattern [dict get $spec name]]} {
+                set smaller 1
+            }
+        }
+    }
     set min [expr {[dict exists $spec min] ? [measure::number [dict get $spec min] "min"] : ""}]
     set max [expr {[dict exists $spec max] ? [measure::number [dict get $spec max] "max"] : ""}]
     set margins {}
@@ -93,7 +118,7 @@ proc sheet::row_worst {spec pairs} {
             set margin [expr {$max - $value}]
         }
         if {$margin eq {}} {
-            set margin [expr {-$value}]
+            set margin [expr {$smaller ? $value : -$value}]
         }
         lappend margins $where $margin
     }
@@ -314,4 +339,80 @@ proc sheet::flow_summary {folder} {
         error "sheet: $path has no corner slacks or no cell count"
     }
     return $summary
+}
+
+# noise and supply rejection
+
+# rows of the noise bench's figures, one for each figure with a column for
+# each corner, from the post.log of each corner's run
+proc sheet::noise_rows {out corners} {
+    variable noise_figures
+    set names [lmap {name meaning unit} $noise_figures {set name}]
+    set printed [dict create]
+    foreach corner $corners {
+        dict set printed $corner [runs::printed [runs::folder $out caeladr noise $corner] $names]
+    }
+    set rows {}
+    foreach {name meaning unit} $noise_figures {
+        set row [list $meaning $unit]
+        foreach corner $corners {
+            lappend row [markdown::figure [dict get $printed $corner $name]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# the noise bench's two curves at each corner: a dict from corner to a dict
+# with noise {frequencies densities} and rejection {frequencies levels}
+proc sheet::noise_curves {out corners} {
+    set curves [dict create]
+    foreach corner $corners {
+        set folder [runs::folder $out caeladr noise $corner]
+        dict set curves $corner noise [spectrum::read_curve [file join $folder noise_curve.txt] \
+            {frequency_hz input_noise_nv}]
+        dict set curves $corner rejection [spectrum::read_curve [file join $folder rejection_curve.txt] \
+            {frequency_hz rejection_db}]
+    }
+    return $curves
+}
+
+# the two plots of the curves at every corner, noise.png and rejection.png
+proc sheet::noise_plots {curves plots} {
+    foreach {kind ylabel scale key} {
+        noise "input-referred noise density (nV/rtHz)" "set logscale xy" "top right"
+        rejection "rejection of vdd (dB)" "set logscale x" "bottom left"
+    } {
+        set blocks {}
+        set lines {}
+        dict for {corner curve} $curves {
+            lappend blocks [sheet::datablock ${kind}_$corner [dict get $curve $kind]]
+            lappend lines "\$${kind}_$corner using 1:2 with lines title '$corner' noenhanced"
+        }
+        sheet::plot "[join $blocks \n]
+$scale
+set format x '10^{%L}'
+set xlabel 'frequency (Hz)'
+set ylabel '$ylabel'
+set grid
+set key $key
+plot [join $lines {, }]" [file join $plots $kind.png]
+    }
+    list [file join $plots noise.png] [file join $plots rejection.png]
+}
+
+# the section of the datasheet, with its plots drawn into plots
+proc sheet::noise_section {out corners plots core origin} {
+    set rows [noise_rows $out $corners]
+    noise_plots [noise_curves $out $corners] $plots
+    return "## Noise and supply rejection
+
+The figures below come from the noise bench of the caeladr configuration ($core) in $origin: the follower in drive mode at 0.9 V input, code 64, driven through 1 kOhm and loaded by the converter's 5 pF and 10 kOhm to mid-supply. The noise comes from ngspice's .noise analysis on the drive-mode operating point. The input-referred density is referred to the input source. The 1 kOhm source resistance is made noiseless, so the figures are the buffer's own; a real source adds its thermal noise (4.07 nV/rtHz for 1 kOhm at 27 C) in rms. The output noise is the output density integrated from 10 Hz to 1 GHz. The rejection of vdd is the ratio of the gain from the input to the gain from vdd to out, from two AC analyses on the same operating point. Only the buffer's supply carries the AC signal, and the load's mid-supply is held as a quiet reference. Above the follower's bandwidth the gain from the input falls, so there the input-referred density rises and the rejection turns negative. These rows are reported and have no limit.
+
+[markdown::table [concat Figure Unit $corners] $rows]
+
+!\[Input-referred noise density at each corner\](plots/noise.png)
+
+!\[Rejection of vdd at each corner\](plots/rejection.png)
+"
 }

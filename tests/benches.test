@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl spectrum.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -378,6 +379,148 @@ test shift-garbled {a garbled offset fails} -body {
     set dir [makeDirectory shift_garbled]
     shift_log $dir {900 -0.0002 150 nan 300 0.0001 500 -0.0004 650 0.0}
     post shift_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*not a number*}
+
+
+# noise and supply rejection
+
+# a dec sweep as ngspice steps it, by repeated products
+proc dec_points {start stop per_decade} {
+    set step [expr {10 ** (1.0 / $per_decade)}]
+    set axis {}
+    set f $start
+    while {$f <= $stop * (1 + 1e-9)} {
+        lappend axis $f
+        set f [expr {$f * $step}]
+    }
+    return $axis
+}
+
+# The input noise is 15 nV/rtHz white with a 1/f corner at 10 kHz, and the
+# follower's input gain a pole at 10 MHz. vdd reaches the output at 1e-5 with
+# a zero at 1 kHz. Options: transient (run.log shows ngspice's transient
+# operating point), total (scale of ngspice's own output total), load (the
+# load resistor's thermal share), gain (scale of the AC input gain against
+# that of the noise analysis) and skip (a file left out).
+proc noise_run {name args} {
+    set options [dict merge {transient 0 total 1.0 load 4.4e-6 gain 1.0 skip {}} $args]
+    set dir [makeDirectory $name]
+    set pole 1e7
+    set files [dict create]
+
+    dict set files run.log "Note: Starting dynamic gmin stepping\n[expr {[dict get $options transient] ?
+        "Note: Transient op started\nNote: Transient op finished successfully" : "Note: True gmin stepping completed"}]\n"
+    dict set files run.sp "xdut vdd 0 in out vref cal t6 t5 t4 t3 t2 t1 t0 cmp caeladr\nxrload out mid 0 sky130_fd_pr__res_high_po w=1.41 l=42.2\n"
+    dict set files cells.spice ".subckt summing gp mp vss\nX80 gp mp vss sky130_fd_pr__res_high_po_1p41 l=3\n.ends\n"
+
+    set lines [list " frequency inoise_spectrum onoise_spectrum"]
+    foreach f [dec_points 10 1e9 20] {
+        set density [expr {15e-9 * sqrt(1 + 1e4 / $f)}]
+        lappend lines " $f $density [expr {$density / sqrt(1 + ($f / $pole) ** 2)}]"
+    }
+    dict set files noise_density.txt [join $lines \n]\n
+
+    # the output noise integrated from 10 Hz to 1 GHz, exactly
+    set total [expr {sqrt(225e-18 * ($pole * (atan(1e9 / $pole) - atan(10 / $pole)) +
+        1e4 * (log(1e9 / 10) - 0.5 * log((1 + (1e9 / $pole) ** 2) / (1 + (10 / $pole) ** 2)))))}]
+    dict set files noise_shares.txt [join [list \
+        "onoise_total = [expr {$total * [dict get $options total]}]" "inoise_total = 1e-3" \
+        "onoise_total_r.xrload.rbody_thermal = [dict get $options load]" \
+        "onoise_total_r.xrload.rhead_thermal = 6.6e-7" \
+        "onoise_total_r.xdut.xsumming.x80.x0.rbody_thermal = 1.8e-5" \
+        "onoise_total_r.xdut.xsumming.x80.x0.rhead_thermal = 9.9e-6" \
+        "onoise_total_m.xdut.xpairs.m1 = 2.2e-5"] \n]\n
+
+    set input [list " frequency v(out) v(out)"]
+    set supply [list " frequency v(out) v(out)"]
+    foreach f [dec_points 10 1e9 10] {
+        set x [expr {$f / $pole}]
+        set scale [dict get $options gain]
+        lappend input " $f [expr {$scale / (1 + $x * $x)}] [expr {-$scale * $x / (1 + $x * $x)}]"
+        lappend supply " $f 1e-5 [expr {1e-5 * $f / 1e3}]"
+    }
+    dict set files gain_input.txt [join $input \n]\n
+    dict set files gain_supply.txt [join $supply \n]\n
+
+    dict for {file text} $files {
+        if {$file ni [dict get $options skip]} {
+            set handle [open [file join $dir $file] w]
+            puts -nonewline $handle $text
+            close $handle
+        }
+    }
+    list $dir $total
+}
+
+# rejection at f of the run above: |input gain| / |supply gain| in dB
+proc noise_rejection {f} {
+    expr {20 * log10(1 / sqrt(1 + ($f / 1e7) ** 2) / (1e-5 * sqrt(1 + ($f / 1e3) ** 2)))}
+}
+
+test noise-figures {densities, output noise and rejection of a known run} -body {
+    lassign [noise_run noise] dir total
+    set figures [post noise_post.tcl $dir 1.8]
+    list [near [dict get $figures noise_1k_nv] [expr {15 * sqrt(11)}] 0.001] \
+        [near [dict get $figures noise_1m_nv] [expr {15 * sqrt(1.01)}] 0.001] \
+        [near [dict get $figures noise_out_uv] [expr {$total * 1e6}] [expr {$total * 1e6 * 1e-3}]] \
+        [near [dict get $figures psrr_10_db] [noise_rejection 10] 0.005] \
+        [near [dict get $figures psrr_100k_db] [noise_rejection 1e5] 0.005] \
+        [near [dict get $figures psrr_1m_db] [noise_rejection 1e6] 0.005]
+} -result {1 1 1 1 1 1}
+
+test noise-rejection-sign {the rejection is positive where vdd reaches the output less than the input} -body {
+    lassign [noise_run noise_sign] dir
+    set figures [post noise_post.tcl $dir 1.8]
+    list [expr {[dict get $figures psrr_10_db] > 99}] [expr {[dict get $figures psrr_1m_db] > 39}] \
+        [expr {[dict get $figures psrr_1m_db] < 40}]
+} -result {1 1 1}
+
+test noise-curves {the two curves are written for the datasheet} -body {
+    lassign [noise_run noise_curves] dir
+    post noise_post.tcl $dir 1.8
+    set noise [spectrum::read_curve [file join $dir noise_curve.txt] {frequency_hz input_noise_nv}]
+    set rejection [spectrum::read_curve [file join $dir rejection_curve.txt] {frequency_hz rejection_db}]
+    list [llength [lindex $noise 0]] [near [lindex $noise 1 40] [expr {15 * sqrt(11)}] 0.01] \
+        [llength [lindex $rejection 0]] [near [lindex $rejection 1 50] [noise_rejection 1e6] 0.001]
+} -result {161 1 81 1}
+
+test noise-transient-op {figures on ngspice's transient operating point fail} -body {
+    lassign [noise_run noise_transient transient 1] dir
+    post noise_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*transient operating point*}
+
+test noise-total {an output noise that disagrees with ngspice's own total fails} -body {
+    lassign [noise_run noise_total total 0.5] dir
+    post noise_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*ngspice's total*}
+
+test noise-silent-resistor {a load resistor without thermal noise fails} -body {
+    lassign [noise_run noise_silent load 0] dir
+    post noise_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*xrload makes no thermal noise*}
+
+test noise-other-point {AC and noise analyses on different operating points fail} -body {
+    lassign [noise_run noise_point gain 1.001] dir
+    post noise_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*input gains of the noise and AC analyses differ*}
+
+test noise-missing-supply {a run without the supply analysis's table fails} -body {
+    lassign [noise_run noise_missing skip gain_supply.txt] dir
+    post noise_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*no table*gain_supply.txt*}
+
+test noise-missing-log {a run without its log fails} -body {
+    lassign [noise_run noise_no_log skip run.log] dir
+    post noise_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*no file*run.log*}
+
+test noise-garbled {a garbled density fails} -body {
+    lassign [noise_run noise_garbled] dir
+    set path [file join $dir noise_density.txt]
+    set handle [open $path r]; set text [read $handle]; close $handle
+    regsub {e-8 } $text {e-O8 } text
+    set handle [open $path w]; puts -nonewline $handle $text; close $handle
+    post noise_post.tcl $dir 1.8
 } -returnCodes error -match glob -result {*not a number*}
 
 

@@ -129,6 +129,17 @@ test worst-none {the largest figure of a row without a limit} -body {
     list [sheet::row_worst {} {{tt sample 1} 0.77 {ss_hot sample 2} 2.68}] [sheet::row_worst {} {{ss_hot sample 2} 2.68 {tt sample 1} 0.77}]
 } -result {{{ss_hot sample 2} 2.68} {{ss_hot sample 2} 2.68}}
 
+test worst-rejection {the smallest figure of a rejection row without a limit, in either order} -body {
+    list [sheet::row_worst {name supply_rejection_10} {tt 96.47 ss_cold 84.57 ff_hot 99.93}] \
+        [sheet::row_worst {name supply_rejection_10} {ff_hot 99.93 ss_cold 84.57 tt 96.47}] \
+        [sheet::row_worst {name output_noise} {ss_cold 96.76 ff_hot 141.5}] \
+        [sheet::row_worst {name output_noise} {ff_hot 141.5 ss_cold 96.76}]
+} -result {{ss_cold 84.57} {ss_cold 84.57} {ff_hot 141.5} {ff_hot 141.5}}
+
+test worst-rejection-limit {a rejection row with a limit is judged by its limit} -body {
+    sheet::row_worst {name supply_rejection_1m min 20} {tt 29.36 ss_cold 28.23}
+} -result {ss_cold 28.23}
+
 test worst-garbled {a garbled figure fails} -body {
     sheet::row_worst {max 250} {tt 11x6}
 } -returnCodes error -match glob -result {*not a number*}
@@ -280,6 +291,97 @@ test flow-summary-empty {a log without slacks fails} -body {
     makeFile "setup_slack_ns = 1\n" command.log $folder
     sheet::flow_summary $folder
 } -returnCodes error -match glob -result {*no corner slacks*}
+
+# noise and supply rejection
+
+# runs of the noise bench at each corner in a folder laid out as build/signoff,
+# its figures scaled by the corner's place in the list. skip names a file left
+# out at the last corner.
+proc noise_runs {name corners {skip ""}} {
+    set out [makeDirectory $name]
+    set k 0
+    foreach corner $corners {
+        incr k
+        set folder [file join $out caeladr spec noise $corner]
+        file mkdir $folder
+        set files [dict create]
+        dict set files post.log [format "poly resistors: 8 bodies make thermal noise\nnoise_1k_nv = %.3f\nnoise_1m_nv = %.3f\nnoise_out_uv = %.3f\npsrr_10_db = %.2f\npsrr_100k_db = %.2f\npsrr_1m_db = %.2f\n" \
+            [expr {60.0 + $k}] [expr {15.0 + $k}] [expr {110.0 + $k}] [expr {96.0 - $k}] [expr {48.0 - $k}] [expr {29.0 - $k}]]
+        set noise "frequency_hz input_noise_nv\n"
+        set rejection "frequency_hz rejection_db\n"
+        foreach f {10 100 1000 1e4 1e5 1e6 1e7 1e8 1e9} {
+            append noise "$f [expr {(15.0 + $k) * sqrt(1 + 1e4 / $f) * sqrt(1 + ($f / 1e7) ** 2)}]\n"
+            append rejection "$f [expr {96.0 - $k - 20 * log10(sqrt(1 + ($f / 1e3) ** 2))}]\n"
+        }
+        dict set files noise_curve.txt $noise
+        dict set files rejection_curve.txt $rejection
+        dict for {file text} $files {
+            if {!($file eq $skip && $k == [llength $corners])} {
+                set handle [open [file join $folder $file] w]
+                puts -nonewline $handle $text
+                close $handle
+            }
+        }
+    }
+    return $out
+}
+
+set noise_corners {tt ss_cold ss_hot ff_hot}
+
+test noise-rows {the six figures with a column for each corner} -body {
+    sheet::noise_rows [noise_runs noise_rows $noise_corners] $noise_corners
+} -result {{{input-referred noise density at 1 kHz} nV/rtHz 61.00 62.00 63.00 64.00} {{input-referred noise density at 1 MHz} nV/rtHz 16.00 17.00 18.00 19.00} {{output noise, 10 Hz to 1 GHz} {uV rms} 111.0 112.0 113.0 114.0} {{rejection of vdd at 10 Hz} dB 95.00 94.00 93.00 92.00} {{rejection of vdd at 100 kHz} dB 47.00 46.00 45.00 44.00} {{rejection of vdd at 1 MHz} dB 28.00 27.00 26.00 25.00}}
+
+test noise-curves {the two curves of each corner} -body {
+    set curves [sheet::noise_curves [noise_runs noise_curves_read $noise_corners] $noise_corners]
+    list [dict keys $curves] [llength [lindex [dict get $curves ss_hot noise] 0]] \
+        [near [lindex [dict get $curves ff_hot rejection] 1 0] 92 1e-3]
+} -result {{tt ss_cold ss_hot ff_hot} 9 1}
+
+test noise-section {the section names its run and source, holds the table and draws both plots} -body {
+    set out [noise_runs noise_section $noise_corners]
+    set plots [file join $out plots]
+    set text [sheet::noise_section $out $noise_corners $plots "extracted core" "CI run of 2026-12-22 (folder build/signoff)"]
+    set pictures {}
+    foreach png {noise.png rejection.png} {
+        set handle [open [file join $plots $png] rb]
+        lappend pictures [expr {[read $handle 8] eq "\x89PNG\r\n\x1a\n"}]
+        close $handle
+    }
+    list [string match "## Noise and supply rejection\n*" $text] \
+        [string match "*(extracted core) in CI run of 2026-12-22 (folder build/signoff)*" $text] \
+        [string match "*.noise analysis on the drive-mode operating point*" $text] \
+        [string match "*| Figure | Unit | tt | ss_cold | ss_hot | ff_hot |*" $text] \
+        [string match "*| rejection of vdd at 1 MHz | dB | 28.00 | 27.00 | 26.00 | 25.00 |*" $text] \
+        [string match "*(plots/noise.png)*(plots/rejection.png)*" $text] $pictures
+} -result {1 1 1 1 1 1 {1 1}}
+
+test noise-missing-curve {a corner without its rejection curve fails} -body {
+    set out [noise_runs noise_missing_curve $noise_corners rejection_curve.txt]
+    sheet::noise_section $out $noise_corners [file join $out plots] "extracted core" "a run"
+} -returnCodes error -match glob -result {*no table at *ff_hot*rejection_curve.txt*}
+
+test noise-missing-run {a corner without a run of the noise bench fails} -body {
+    set out [noise_runs noise_missing_run {tt ss_cold ss_hot}]
+    sheet::noise_section $out $noise_corners [file join $out plots] "extracted core" "a run"
+} -returnCodes error -match glob -result {*no run folder*noise*ff_hot*}
+
+test noise-missing-figure {a run that printed no rejection at 1 MHz fails} -body {
+    set out [noise_runs noise_missing_figure $noise_corners]
+    set path [file join $out caeladr spec noise ss_hot post.log]
+    set handle [open $path r]; set text [read $handle]; close $handle
+    regsub {psrr_1m_db = \S+\n} $text "" text
+    set handle [open $path w]; puts -nonewline $handle $text; close $handle
+    sheet::noise_rows $out $noise_corners
+} -returnCodes error -match glob -result {*psrr_1m_db was not printed*}
+
+test noise-garbled-curve {a garbled curve fails} -body {
+    set out [noise_runs noise_garbled_curve $noise_corners]
+    set path [file join $out caeladr spec noise tt noise_curve.txt]
+    set handle [open $path a]; puts $handle "1e10 1.2.3"; close $handle
+    sheet::noise_curves $out $noise_corners
+} -returnCodes error -match glob -result {*not a number*}
+
 
 # the writer
 

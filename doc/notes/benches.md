@@ -58,3 +58,10 @@ The remaining cause lies in the summing and output stages. With the bias block a
 **Carry bench node sets went stale.** The carry bench starts each operating point from node sets, one per corner, taken from a schematic operating point. After the bias block lost its cascode level, the sets still named xbias.dac_casc and ngspice stopped on a node-set syntax error, so every run of `signoff sim signoff/trim_dac.toml dac_carry --corner tt --samples 4` gave no value. Fix: the sets were taken again from the schematic at each corner after every change of the bias block, the summing stage or the DAC reference. They must be refreshed whenever a net they name changes, until the whole circuit converges by Newton's method alone (row newton_summing).
 
 **Loop run passed its limit in a clean-clone CI.** A CI run in a fresh clone with an empty HOME took 55 minutes and 396 CPU-minutes and failed: the crossings' loop run at ff_cold_rhigh was at level 31 of 35 when it passed its 20-minute limit, after 18 of its operating points fell from dynamic to true gmin stepping. Magic's netlists of the drawn blocks had 642 MOSFETs, one for each finger, and device evaluation was most of every whole-circuit run. Fix: the configurations simulate the extracted netlists with their parallel fingers merged into `m=N mult=N` instances (96 MOSFETs), with the same figures (notes on merged netlists). The same run then took 338 s in the CI run of 2026-12-21, and the whole of CI 14.5 minutes and 92 CPU-minutes.
+
+**Noise bench: poly resistors, the supply's AC signal and the operating point.** The noise bench (benches/noise.sp, rows input_noise_1k to supply_rejection_1m, reported without limits) runs `.noise` and two AC analyses on the follower in drive mode at 0.9 V, code 64. Four things were checked while bringing it up, in scratch copies of its run folder at tt:
+
+1. Poly resistors make noise. signoff's header takes the kit's models from libs.tech/combined, where res_high_po is a subcircuit of two plain `r` model resistors, and the fixed-width forms of the extraction (res_high_po_0p35, _1p41) call it. A lone res_high_po of w 1.41, l 42.2 (9997 Ohm at tt) gave 12.87 nV/rtHz, which is sqrt(4kTR) at 27 C. The models under libs.ref set `isnoisy=0` on the same resistor and would make it silent. The bench asks ngspice for each device's share of the output noise (the summary argument of `noise`), and its post script fails unless every poly resistor of run.sp and cells.spice has a body with thermal noise (8 of 8 at every locked corner). The load's body adds 4.2 to 5.0 uV rms at the output, and the two res_high_po_1p41 of the summing stage (gp to mp, gn to mn) 18 and 29 uV at tt, of 114 uV in all.
+2. KLU is left out, as it breaks `.noise` (notes on merged netlists). The source resistors are `noisy=0`, so the input-referred figures are the buffer's own; a 1 kOhm source adds 4.07 nV/rtHz at 27 C in rms.
+3. Supply rejection: vdd carries the AC signal and feeds the buffer alone. The trim and mode inputs and the input source have sources of their own, and the load's mid-supply is held as a quiet reference, since a mid-supply tied to VDD/2 would add half the supply signal through 10 kOhm, a coupling of the converter's reference rather than of the buffer. Each of the three analyses solves the same DC circuit again (only AC magnitudes change between them), and the post script checks that the input gain of the noise analysis (output over input density) equals that of the AC analysis; at tt they agree to 7e-11.
+4. ngspice's last resort is no operating point. With gmin and source stepping turned off (`.option gminsteps=0 srcsteps=0 noopiter`), ngspice 45 falls back to its transient operating point, which is the state after a 10 us transient (the default of `optran`), and says it finished successfully. That state has not settled: v(in) sat 0.74 uV below its source through the 1 kOhm resistor and v(inn) 4.5 uV from v(out) through the closed feedback gate, where gmin stepping leaves no difference, the supply current was 2 % higher, and the rejection at 10 Hz read 61.9 dB against 96.5 dB from gmin stepping. The noise bench therefore fails when its log shows a transient operating point. The four locked corners do not reach it: tt ends in true gmin stepping, ss_cold and ff_hot in dynamic gmin stepping, and ss_hot in source stepping. The loop bench's two AC operating points at ff_cold_rhigh that reach the transient fallback (run-time notes) were not examined here.

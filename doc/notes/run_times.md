@@ -18,6 +18,8 @@ Wall time of one run of each bench inside the CI run of 2026-12-21 (`bash .ci/ru
 
 Every run finished within half of its time limit: the longest, the crossings' loop run at ff_cold_rhigh, took 338 s against 20 minutes. The loop and step benches still miss their CPU budgets (rows cpu_loop_bench and cpu_short_benches of signoff/pending), because each of their operating points falls back to gmin or source stepping (row newton_summing). At ff_cold_rhigh two AC operating points of the loop bench fall through gmin and source stepping to a transient operating point.
 
+The noise bench, added after that CI run, took 22.2 s of CPU at tt (21.3 s user, 1.0 s system, `/usr/bin/time -v signoff sim signoff/caeladr.toml noise --corner tt --samples 0 -j 1`) against a budget of 40 s. ngspice itself took 6.0 s of it for three operating points, the noise analysis and two AC analyses, and the post script 0.25 s; the rest is signoff's preparation of the run. The same command took 18.3 s at ss_cold, 26.9 s at ss_hot (source stepping at each operating point) and 19.1 s at ff_hot.
+
 ## Configurations
 
 | Configuration | Checks | Wall time | CPU time | Cores |
