@@ -82,3 +82,10 @@ Figures on the merged extraction of the summing stage, no mismatch, each from `s
 | fs_hot | -18.9 | xsp2, every input | xmp4 31.4 at 0.15 V; xmn3 39.5 at 1.83 V | -18.9 |
 
 On the schematic the bench gives the review's figures (R38: -22 mV for xmn1 and xmn2 at ss_hot, 13 mV and 22 mV for xmp4 at ff_hot_low and sf_hot; R39: -12 mV for xbn2 at ss_cold). The extraction moves the bottom mirror by 3.5 mV and xmp4 at sf_hot by 3 mV. Beyond the review's list, xbn2 is also under vdsat at sf_cold (-21.0 mV) and ss_cold_rlow (-6.2 mV), and xsp2, the diode of the p class-AB stack, has vdsat above its vgs at fs_hot (-18.9 mV) and 35 to 38 mV at ff_hot and ff_hot_low, so under the present rule the row stays open at the hot corners with a fast pfet until that diode moves or the rule leaves diodes out. Both rows stand in signoff/pending.
+
+**Noise bench: poly resistors, the supply's AC signal and the operating point.** The noise bench (benches/noise.sp, rows input_noise_1k to supply_rejection_1m, reported without limits) runs `.noise` and two AC analyses on the follower in drive mode at 0.9 V, code 64. Four things were checked while bringing it up, in scratch copies of its run folder at tt:
+
+1. Poly resistors make noise. signoff's header takes the kit's models from libs.tech/combined, where res_high_po is a subcircuit of two plain `r` model resistors, and the fixed-width forms of the extraction (res_high_po_0p35, _1p41) call it. A lone res_high_po of w 1.41, l 42.2 (9997 Ohm at tt) gave 12.87 nV/rtHz, which is sqrt(4kTR) at 27 C. The models under libs.ref set `isnoisy=0` on the same resistor and would make it silent. The bench asks ngspice for each device's share of the output noise (the summary argument of `noise`), and its post script fails unless every poly resistor of run.sp and cells.spice has a body with thermal noise (8 of 8 at every locked corner). The load's body adds 4.2 to 5.0 uV rms at the output, and the two res_high_po_1p41 of the summing stage (gp to mp, gn to mn) 18 and 29 uV at tt, of 114 uV in all.
+2. KLU is left out, as it breaks `.noise` (notes on merged netlists). The source resistors are `noisy=0`, so the input-referred figures are the buffer's own; a 1 kOhm source adds 4.07 nV/rtHz at 27 C in rms.
+3. Supply rejection: vdd carries the AC signal and feeds the buffer alone. The trim and mode inputs and the input source have sources of their own, and the load's mid-supply is held as a quiet reference, since a mid-supply tied to VDD/2 would add half the supply signal through 10 kOhm, a coupling of the converter's reference rather than of the buffer. Each of the three analyses solves the same DC circuit again (only AC magnitudes change between them), and the post script checks that the input gain of the noise analysis (output over input density) equals that of the AC analysis; at tt they agree to 7e-11.
+4. ngspice's last resort is no operating point. With gmin and source stepping turned off (`.option gminsteps=0 srcsteps=0 noopiter`), ngspice 45 falls back to its transient operating point, which is the state after a 10 us transient (the default of `optran`), and says it finished successfully. That state has not settled: v(in) sat 0.74 uV below its source through the 1 kOhm resistor and v(inn) 4.5 uV from v(out) through the closed feedback gate, where gmin stepping leaves no difference, the supply current was 2 % higher, and the rejection at 10 Hz read 61.9 dB against 96.5 dB from gmin stepping. The noise bench therefore fails when its log shows a transient operating point. The four locked corners do not reach it: tt ends in true gmin stepping, ss_cold and ff_hot in dynamic gmin stepping, and ss_hot in source stepping. The loop bench's two AC operating points at ff_cold_rhigh that reach the transient fallback (run-time notes) were not examined here.
