@@ -21,19 +21,21 @@ xbn3 cascode_n ib_sumn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 p
 * cascode bias
 * The cascode gates follow the stack nodes, which copy the output gates at
 * quiescence, so top_p sits a fixed shift above gp and bot_p below gn at
-* every corner. The shift is the bias core's current in a resistor of the
-* core's kind, about 0.23 V at 27 C.
-* 2 uA at xmp4's density
+* every corner. The shift is a bias current in res_high_po, and every bias
+* current is a voltage over that sheet, so the shift has no resistor corner.
+* 2 uA at xmp4's density, in a well of its own on stack_p. With the body on
+* vdd the two gate voltages above its sink left xbn2 in triode at ss_cold.
 xcp shift_p shift_p stack_p stack_p sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 58 kohm in two halves
+* 36 kohm in two halves; with xcp free of body effect, 0.14 V at 27 C sets
+* xmp2 and xmp4 equally far above their saturation voltages at 0.15 V input
 xrp1 cascode_p shift_mid_p vss sky130_fd_pr__res_high_po w=0.35 l=19.4
 xrp2 shift_mid_p shift_p vss sky130_fd_pr__res_high_po w=0.35 l=19.4
 * 2 uA at xmn4's density
 xcn shift_n shift_n stack_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 74 kohm in two halves, larger than the top shift because the bottom
-* nodes must also clear the mirror's gate-source voltage
-xrn1 shift_n shift_mid_n vss sky130_fd_pr__res_high_po w=0.35 l=41.5
-xrn2 shift_mid_n cascode_n vss sky130_fd_pr__res_high_po w=0.35 l=41.5
+* 76 kohm in two halves, 0.30 V at 27 C, which splits the headroom between
+* xmn1 with the p pair's whole tail at 0.15 V and xmn3 at VDD-0.15 V
+xrn1 shift_n shift_mid_n vss sky130_fd_pr__res_high_po w=0.35 l=40.8
+xrn2 shift_mid_n cascode_n vss sky130_fd_pr__res_high_po w=0.35 l=40.8
 
 * class-ab stacks
 * one output pfet unit at the output pfet's density
@@ -46,20 +48,22 @@ xsn1 stack_n stack_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1
 xsn2 ab_gate_n ab_gate_n stack_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=33 mult=33
 
 * top current sources
-* 42 uA, long for a low gm per current, wide for 0.2 V of vdsat at ff_hot
+* 42 uA, long for a low gm per current; l=2.5 with the bias units above
+* lowers its vdsat at fs_hot, where gp sits closest to vdd
 xmp1 top_m ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=336 l=2.5 ad=97.44 as=97.44 pd=672.6 ps=672.6
 * same as xmp1
 xmp2 top_p ib_sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=336 l=2.5 ad=97.44 as=97.44 pd=672.6 ps=672.6
-* weak inversion for headroom, l=1 for gain; wider lowers the top_p pole
+* weak inversion for headroom, l=1 for gain; w=180 for vdsat at the hot
+* corners, wider lowers the top_p pole
 xmp3 float_top cascode_p top_m vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.6 ps=360.6
 * same as xmp3
 xmp4 gp cascode_p top_p vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.6 ps=360.6
 
 * bottom mirror
 * The float_bot pole sets the tail of a step from the top of the range, so
-* the mirror is no wider than saturation needs. w/l=12 keeps 68 mV above
-* vdsat with the p pair's whole tail at 0.15 V and sf_hot; l=2 trades offset
-* against that pole.
+* the mirror is no wider than saturation needs. w/l=22 keeps 50 mV above
+* vdsat with the p pair's whole tail at 0.15 V at sf_hot; a wider mirror also
+* lowers float_bot and takes the same room from xmn3 at VDD-0.15 V.
 xmn1 bot_m float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1.25 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * same as xmn1
 xmn2 bot_p float_bot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1.25 ad=8.12 as=8.12 pd=56.58 ps=56.58

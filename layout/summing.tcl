@@ -34,7 +34,7 @@ set casbias_n_w 2
 set casbias_n_l 1
 set shift_w 0.35
 set shift_p_l 19.4
-set shift_n_l 41.5
+set shift_n_l 40.8
 set miller_w 1.41
 set miller_l 3
 
