@@ -1,9 +1,10 @@
 caeladr calibration by the search logic
 .include $ROOT/ip/caeladr.spice
+.include $ROOT/benches/search_timing.spice
 
-* supplies ramp in 1 us
-vdd vdd 0 pwl(0 0 1u {vdd})
-vmid mid 0 pwl(0 0 1u {vdd/2})
+* supplies ramp from zero
+vdd vdd 0 pwl(0 0 {supply_ramp} {vdd})
+vmid mid 0 pwl(0 0 {supply_ramp} {vdd/2})
 
 * input and reference through the source impedance
 vin src 0 0.9
@@ -11,11 +12,11 @@ rin src in 1k
 vvref vref_src 0 0.9
 rvref vref_src vref 1k
 
-* 100 kHz clock rising at 5 us, reset released at 12 us, start raised at
-* 20 us and held high to the end so that a second search would show
-vclk clk 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
-vrst rst_n 0 pwl(0 0 12u 0 12.001u {vdd})
-vstart start 0 pwl(0 0 20u 0 20.001u {vdd})
+* clock, reset and start request, with start held high to the end so that a
+* second search would show
+vclk clk 0 pulse(0 {vdd} {clock_first} 1n 1n {clock_period / 2 - 1n} {clock_period})
+vrst rst_n 0 pwl(0 0 {reset_release} 0 {reset_release + 1n} {vdd})
+vstart start 0 pwl(0 0 {start_rise} 0 {start_rise + 1n} {vdd})
 
 xdut vdd 0 in out vref cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp caeladr
 

@@ -446,6 +446,115 @@ test dac-carry-missing {a missing table fails} -body {
     post dac_carry_post.tcl [makeDirectory dac_empty] 1.8
 } -returnCodes error -match glob -result {*no table*}
 
+# dac settle
+
+# the deck's tables for a DAC of 50 nA units, each rising as 1 - exp(-t/tau)
+# from time zero, in steps of 0.1 us: cal high from 25 us, decisions every
+# 10 us from 35 us, and the replay from 115 us in 2 us steps. bumps maps a
+# decision number to a fraction by which the units are off within 0.5 us of it.
+proc settle_tables {dir tau {bumps {}} {path {64 96 112 120 124 126 127}}} {
+    set unit 50e-9
+    set decisions {350 450 550 650 750 850 950}
+    set replay 1150
+    set rows {}
+    for {set i 0} {$i <= 1290} {incr i} {
+        set code 64
+        foreach decision [lrange $decisions 0 end-1] next [lrange $path 1 end] {
+            if {$i > $decision} {
+                set code $next
+            }
+        }
+        if {$i > $replay} {
+            set code 64
+            foreach k {1 2 3 4 5 6} {
+                if {$i > $replay + 20 * $k} {
+                    set code [lindex $path $k]
+                }
+            }
+        }
+        set current [expr {$unit * (1 - exp(-$i * 1e-7 / $tau))}]
+        dict for {number fraction} $bumps {
+            if {abs($i - [lindex $decisions $number-1]) <= 5} {
+                set current [expr {$current * (1 + $fraction)}]
+            }
+        }
+        set mode [expr {$i > 250 ? 1.8 : 0.0}]
+        set dac_p [expr {$code * $current}]
+        set dac_m [expr {(127 - $code + ($mode > 0)) * $current}]
+        lappend rows [list [format %.10g [expr {$i * 1e-7}]] $dac_p $dac_m $mode]
+    }
+    write_table $dir dac_settle.txt {time dac_p dac_m mode} $rows
+    set rows {}
+    foreach decision $decisions k {1 2 3 4 5 6 7} code $path {
+        lappend rows [list [format %.10g [expr {$decision * 1e-7}]] \
+            [format %.10g [expr {($replay + 20 * $k) * 1e-7}]] $code]
+    }
+    write_table $dir dac_settle_schedule.txt {decision reference code} $rows
+}
+
+proc settle_figures {name args} {
+    set dir [makeDirectory $name]
+    settle_tables $dir {*}$args
+    post dac_settle_post.tcl $dir 1.8
+}
+
+test dac-settle-exponential {a unit current with an 8 us time constant is off by 32 e^-5.625 steps at 45 us} -body {
+    set figures [settle_figures settle_exponential 8e-6]
+    list [dict get $figures settle_error_lsb] [dict get $figures settle_at_us] \
+        [near [dict get $figures step_na] 100 1e-3] \
+        [near [dict get $figures gate_settle_us] [expr {8 * log(63 / 0.25)}] 0.02]
+} -result {0.1154 45.000 1 1}
+
+test dac-settle-worst-early {the larger error is found at an earlier decision} -body {
+    set figures [settle_figures settle_worst_early 1e-6 {2 0.01 6 0.002}]
+    list [dict get $figures settle_error_lsb] [dict get $figures settle_at_us]
+} -result {0.3200 45.000}
+
+test dac-settle-worst-late {the larger error is found at a later decision} -body {
+    set figures [settle_figures settle_worst_late 1e-6 {2 0.002 6 0.01}]
+    list [dict get $figures settle_error_lsb] [dict get $figures settle_at_us]
+} -result {0.6200 85.000}
+
+test dac-settle-unsettled {a reference still settling at the replay fails} -body {
+    settle_figures settle_unsettled 20e-6
+} -returnCodes error -match glob -result {*has not settled*}
+
+test dac-settle-swapped {swapped meters fail} -body {
+    set dir [makeDirectory settle_swapped]
+    settle_tables $dir 1e-6
+    set table [measure::read_wrdata [file join $dir dac_settle.txt]]
+    set rows {}
+    foreach t [dict get $table time] p [dict get $table dac_p] m [dict get $table dac_m] mode [dict get $table mode] {
+        lappend rows [list $t $m $p $mode]
+    }
+    write_table $dir dac_settle.txt {time dac_p dac_m mode} $rows
+    post dac_settle_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*does not fall*}
+
+test dac-settle-path {a schedule off the path of largest codes fails} -body {
+    settle_figures settle_path 1e-6 {} {64 32 48 56 60 62 63}
+} -returnCodes error -match glob -result {*largest codes*}
+
+test dac-settle-missing {a missing schedule fails} -body {
+    set dir [makeDirectory settle_missing]
+    settle_tables $dir 1e-6
+    file delete [file join $dir dac_settle_schedule.txt]
+    post dac_settle_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*no table*}
+
+test dac-settle-garbled {a garbled current fails} -body {
+    set dir [makeDirectory settle_garbled]
+    settle_tables $dir 1e-6
+    set handle [open [file join $dir dac_settle.txt] r]
+    set lines [split [read $handle] \n]
+    close $handle
+    lset lines 400 [string map {e- x-} [lindex $lines 400]]
+    set handle [open [file join $dir dac_settle.txt] w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    post dac_settle_post.tcl $dir 1.8
+} -returnCodes error -match glob -result {*not a number*}
+
 # command benches
 
 test command-outside-signoff {a command bench run without signoff's settings fails} -body {

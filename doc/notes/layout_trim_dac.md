@@ -73,6 +73,43 @@ Results of `signoff run signoff/trim_dac.toml -j 2` on the extracted DAC with W 
 
 The narrowest margin is the widest gap at ss_cold, at 85 % of its limit, and the widest gap of every corner comes from sample 60. The whole configuration took 1109 s of CPU time (1039 s user, 70 s system) and 9.5 min of wall time on two cores (`/usr/bin/time -v`), with the 256 bench runs taking 557 s. The schematic operating points that the node sets come from needed gmin stepping at every corner, and no operating point of the carry runs did.
 
+## Gate line after power-up
+
+The units' shared gate line (ib_dac) starts near vdd after the supply ramp, and xn20 in the bias block pulls it down to its operating point. The search decides bit 6 at the second clock edge after the start request and one bit at every edge after that, and a decision taken on a current that has not settled is never revisited. The row dac_settling of signoff/caeladr.toml therefore requires the DAC's current at every decision to lie within a quarter step of its settled value, at the largest code that the search can apply there.
+
+benches/dac_settle.sp builds the amplifier from its leaves as the carry bench does, with a zero-volt meter between each DAC output and its summing node, and powers it up with the supply ramp, clock, reset release and start request of the calibrate bench, which both decks read from benches/search_timing.spice. Sources drive the code and mode lines through the kit buffers along the path of largest codes (64 until the first decision, then 96, 112, 120, 124, 126 and 127), because on that path every decision keeps the bit under test set and no code depends on the comparator. cal stays high after the last decision. After a hold of 20 us at code 127 the path is replayed at 2 us a code, and the reading at the end of each code is its settled current. At ss_cold these readings agree within 0.0005 of a step with those of a replay at 10 us a code (the bench's run folder with replay_step changed, run with `ngspice -b run.sp`).
+
+benches/dac_settle_post.tcl takes bot_m - bot_p at each decision and at each settled reading, and the step as one 63rd of the settled change from code 64 to code 127. It prints settle_error_lsb, the largest departure in steps, and settle_at_us, the decision at which it occurs. It stops with an error when the schedule leaves the path, when cal is low at a reading, when the current does not fall from code 64 to code 127, or when code 127 moves by more than 0.02 of a step between the end of the hold and the end of the replay. The power-up figure gate_settle_us is the time from the start of the supply ramp after which the current at code 127 stays within a quarter step of its settled value. The path reaches code 127 only at its sixth decision, so the figure is read from the sum of both meters, which carries every unit at any code (127 in drive mode, 128 with the rounding unit in calibration mode), scaled to the current at code 127. Samples within 1 us after a line edge are left out, because the switch edges couple charge into the meters.
+
+Results of `signoff sim signoff/caeladr.toml dac_settle --corner CORNER --samples 0 -j 1`, with the DAC, the input pairs and the summing stage simulated from their extracted layouts (parallel fingers merged) and the other blocks from their schematics, xn20 at W 47.25 um:
+
+| Corner | settle_error_lsb | Worst decision | Step | Within a quarter step at code 127 |
+|---|---|---|---|---|
+| tt | 0.0005 | 1 (35 us, code 64) | 103.53 nA | 34.59 us |
+| ss_cold | 0.0008 | 2 (45 us, code 96) | 102.94 nA | 36.75 us |
+| ss_hot | 0.0005 | 1 (35 us, code 64) | 124.28 nA | 29.75 us |
+| ff_hot | 0.0008 | 1 (35 us, code 64) | 108.09 nA | 31.72 us |
+
+At ss_cold the current comes within 1 % of its settled value at 35.0 us and within a quarter step at code 127 at 36.75 us, so bit 5, decided at 45 us, sees it within 0.0021 %. The estimate of about 47 us for the W 8 um units, which scaled the earlier power-up deck's 35 us by the gate capacitance, does not hold in the whole circuit. While the line slews, the units draw part of the channel charge forming under their gates through their drains, which have no other path. In a copy of the bench's run folder with the drains saved (extracted DAC, as above), src6 falls to -1.06 V at 18.7 us at tt (-1.00 V at 22.4 us at ss_cold), and the DAC delivers 1 % of its current only from 21.4 us at tt (25.0 us at ss_cold), when the gate line is within 77 mV (58 mV) of its final value.
+
+The reference needed at ss_cold was found in copies of the bench's run folder at ss_cold, with xn20's width (and its junction areas) changed in cells.spice, run with `ngspice -b run.sp` and the bench's post-processing. The core current is that of xp1, 2.107 uA at ss_cold in every run, and the worst decision is always the second (45 us, code 96).
+
+| xn20 W | xn20 current | Ratio to the core | settle_error_lsb | Within a quarter step at code 127 |
+|---|---|---|---|---|
+| 26.25 um | 1.706 uA | 0.81 | 16.06 | 61.52 us |
+| 31.5 um | 2.050 uA | 0.97 | 2.00 | 52.23 us |
+| 34.125 um | 2.222 uA | 1.05 | 0.562 | 48.68 us |
+| 35.4375 um | 2.308 uA | 1.10 | 0.292 | 47.05 us |
+| 36.75 um | 2.394 uA | 1.14 | 0.149 | 45.44 us |
+| 37.8 um | 2.463 uA | 1.17 | 0.088 | 44.29 us |
+| 39.375 um | 2.566 uA | 1.22 | 0.039 | 42.75 us |
+| 42 um | 2.737 uA | 1.30 | 0.011 | 40.55 us |
+| 47.25 um | 3.081 uA | 1.46 | 0.0008 | 36.75 us |
+
+Interpolated in the logarithm of the error, the row is met from about 2.33 uA at ss_cold (1.11 times the core current), and half of its limit from about 2.42 uA (1.15 times). The present 3.08 uA meets it with 0.0008 of a step, so xn20 stays at W 47.25 um. Its ratio to the core current is set by the widths and by the drain voltages: 1.51 at tt, 1.46 at ss_cold, 1.50 at ss_hot and 1.54 at ff_hot (same runs at W 47.25 um). At that ratio the row holds as long as the core carries at least 1.59 uA at ss_cold (1.66 uA for half the limit). A core whose current falls further at ss_cold needs a larger ratio. Every unit carries 1/60 of xn20's current, so a wider xn20 also raises the DAC's step and span, and the DAC with its reference already draws 3.13 times xn20's current (9.7 uA at tt against the plan's budget of 10 uA).
+
+The bench takes 29.5 s of CPU at tt on one core (`/usr/bin/time -v signoff sim signoff/caeladr.toml dac_settle --corner tt --samples 0 -j 1`, 28.8 s user, 0.7 s system), of which ngspice takes 18.6 s (`/usr/bin/time ngspice -b run.sp` in a copy of the run folder), against the plan's budget of 40 s for a short bench. No operating point of the four runs needed gmin stepping.
+
 ## Design failures
 
 **The carry sigma at ss_cold failed with W 6 um units.** Once the carry limits were recomputed with the DAC steps of the composite bias core, the run of the configuration on the extracted DAC with W 6 um units and 60 reference units gave a sigma of 0.1228 steps at ss_cold against 0.1151 (tt 0.1066 against 0.1185, ss_hot 0.0874 against 0.0970, ff_hot 0.0889 against 0.1069) and widest gaps of 0.3918, 0.4437, 0.3169 and 0.3362 against 0.4739, 0.4604, 0.3882 and 0.4275. The current sigma of a unit goes as one over the square root of its gate area, so W 8 um was expected to bring the sigma at ss_cold to about 0.106 steps, and the run above gives 0.0879. The reduction is larger than the area alone predicts, which is within what a new draw of 64 samples can give, and it was not examined further. As the design review requires for this row, the units grew and the budget stayed. Cause: W 6 um units. Fix: W 8 um for the bit units, the rounding unit and the reference units, with the array pitch at 8.3 um. Every row of the run holds at least 15 % margin, so W 10 um was not needed.
