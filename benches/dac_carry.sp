@@ -67,51 +67,57 @@ vmeter_m dac_m bot_m 0
 * operating point at code 0, rounded to 10 mV, for the corner that start_set
 * names (tt, ss_cold, ss_hot, ff_hot). They only start each operating point.
 .func start(tt, ss_cold, ss_hot, ff_hot) {start_set == 0 ? tt : start_set == 1 ? ss_cold : start_set == 2 ? ss_hot : ff_hot}
-.nodeset v(bot_m)={start(0.38, 0.38, 0.30, 0.37)}
-.nodeset v(bot_p)={start(0.37, 0.37, 0.29, 0.35)}
-.nodeset v(gn)={start(0.62, 0.64, 0.62, 0.60)}
-.nodeset v(gp)={start(1.16, 0.87, 0.98, 1.46)}
-.nodeset v(ib_dac)={start(0.75, 0.48, 0.67, 1.07)}
-.nodeset v(ib_pair)={start(1.27, 0.92, 1.12, 1.66)}
-.nodeset v(ib_sumn)={start(0.59, 0.64, 0.57, 0.53)}
-.nodeset v(ib_sump)={start(1.23, 0.89, 1.08, 1.61)}
+.nodeset v(bot_m)={start(0.36, 0.40, 0.34, 0.30)}
+.nodeset v(bot_p)={start(0.35, 0.39, 0.33, 0.29)}
+.nodeset v(gn)={start(0.62, 0.63, 0.60, 0.61)}
+.nodeset v(gp)={start(1.16, 0.88, 1.02, 1.45)}
+.nodeset v(ib_dac)={start(0.75, 0.49, 0.70, 1.06)}
+.nodeset v(ib_pair)={start(1.27, 0.93, 1.14, 1.65)}
+.nodeset v(ib_sumn)={start(0.59, 0.63, 0.55, 0.53)}
+.nodeset v(ib_sump)={start(1.24, 0.91, 1.12, 1.62)}
 .nodeset v(inn)={start(0.91, 0.91, 0.92, 0.91)}
-.nodeset v(mn)={start(0.62, 0.64, 0.62, 0.60)}
-.nodeset v(mp)={start(1.16, 0.87, 0.98, 1.46)}
+.nodeset v(mn)={start(0.62, 0.63, 0.60, 0.61)}
+.nodeset v(mp)={start(1.16, 0.88, 1.02, 1.45)}
 .nodeset v(out)={start(0.91, 0.91, 0.92, 0.91)}
-.nodeset v(top_m)={start(1.33, 1.10, 1.21, 1.64)}
-.nodeset v(top_p)={start(1.35, 1.12, 1.23, 1.67)}
-.nodeset v(xbias.degen)={start(0.27, 0.27, 0.38, 0.29)}
-.nodeset v(xbias.nbias)={start(0.55, 0.60, 0.52, 0.48)}
-.nodeset v(xbias.ngate)={start(0.82, 0.89, 0.92, 0.76)}
-.nodeset v(xbias.pgate)={start(0.66, 0.40, 0.57, 0.97)}
+.nodeset v(top_m)={start(1.38, 1.12, 1.23, 1.66)}
+.nodeset v(top_p)={start(1.39, 1.13, 1.24, 1.68)}
+.nodeset v(xbias.degen)={start(0.08, 0.06, 0.09, 0.10)}
+.nodeset v(xbias.nbias)={start(0.55, 0.59, 0.50, 0.48)}
+.nodeset v(xbias.ngate)={start(0.58, 0.62, 0.55, 0.54)}
+.nodeset v(xbias.pgate)={start(0.66, 0.41, 0.58, 0.94)}
+.nodeset v(xbias.pmix)={start(0.66, 0.41, 0.60, 0.96)}
 .nodeset v(xbias.pullup_a)={start(1.50, 1.42, 1.34, 1.56)}
 .nodeset v(xbias.pullup_b)={start(1.67, 1.53, 1.50, 1.80)}
-.nodeset v(xbias.ra_1)={start(0.20, 0.21, 0.29, 0.22)}
-.nodeset v(xbias.ra_2)={start(0.14, 0.14, 0.19, 0.14)}
-.nodeset v(xbias.ra_3)={start(0.07, 0.07, 0.10, 0.07)}
-.nodeset v(xbias.rb_1)={start(0.10, 0.10, 0.15, 0.10)}
-.nodeset v(xbias.sense)={start(0.01, 0.00, 0.00, 0.01)}
-.nodeset v(xbias.source1)={start(0.20, 0.21, 0.29, 0.20)}
-.nodeset v(xoutput.plate_n)={start(0.62, 0.64, 0.62, 0.60)}
-.nodeset v(xoutput.plate_p)={start(1.16, 0.87, 0.98, 1.46)}
-.nodeset v(xpairs.mirror)={start(0.62, 0.66, 0.60, 0.57)}
-.nodeset v(xpairs.nsource)={start(0.37, 0.32, 0.38, 0.43)}
-.nodeset v(xpairs.psource)={start(1.18, 1.33, 1.14, 0.97)}
-.nodeset v(xpairs.switch_diode)={start(0.49, 0.53, 0.47, 0.43)}
-.nodeset v(xpairs.switch_gate)={start(0.63, 0.67, 0.66, 0.58)}
-.nodeset v(xsumming.ab_gate_n)={start(1.23, 1.34, 1.23, 1.08)}
-.nodeset v(xsumming.ab_gate_p)={start(0.76, 0.25, 0.59, 1.36)}
-.nodeset v(xsumming.cascode_n)={start(0.94, 1.00, 0.83, 0.85)}
-.nodeset v(xsumming.cascode_p)={start(0.73, 0.31, 0.65, 1.30)}
-.nodeset v(xsumming.float_bot)={start(0.52, 0.57, 0.52, 0.45)}
-.nodeset v(xsumming.float_top)={start(1.09, 0.84, 0.92, 1.37)}
-.nodeset v(xsumming.shift_mid_n)={start(1.10, 1.17, 1.05, 1.00)}
-.nodeset v(xsumming.shift_mid_p)={start(0.60, 0.18, 0.49, 1.18)}
-.nodeset v(xsumming.shift_n)={start(1.26, 1.35, 1.26, 1.14)}
-.nodeset v(xsumming.shift_p)={start(0.48, 0.05, 0.32, 1.07)}
-.nodeset v(xsumming.stack_n)={start(0.62, 0.66, 0.63, 0.56)}
-.nodeset v(xsumming.stack_p)={start(1.15, 0.83, 0.96, 1.50)}
+.nodeset v(xbias.ra_1)={start(0.04, 0.03, 0.05, 0.05)}
+.nodeset v(xbias.rc_1)={start(1.06, 1.13, 0.99, 0.97)}
+.nodeset v(xbias.rc_2)={start(0.99, 1.05, 0.92, 0.90)}
+.nodeset v(xbias.rc_3)={start(0.92, 0.97, 0.85, 0.83)}
+.nodeset v(xbias.rc_4)={start(0.84, 0.90, 0.78, 0.76)}
+.nodeset v(xbias.rc_5)={start(0.77, 0.82, 0.71, 0.69)}
+.nodeset v(xbias.rc_6)={start(0.69, 0.74, 0.64, 0.62)}
+.nodeset v(xbias.rc_7)={start(0.62, 0.67, 0.57, 0.55)}
+.nodeset v(xbias.sense)={start(0.01, 0.00, 0.01, 0.01)}
+.nodeset v(xbias.vmid)={start(0.51, 0.54, 0.48, 0.47)}
+.nodeset v(xbias.vstack)={start(1.14, 1.20, 1.06, 1.04)}
+.nodeset v(xoutput.plate_n)={start(0.62, 0.63, 0.60, 0.61)}
+.nodeset v(xoutput.plate_p)={start(1.16, 0.88, 1.02, 1.45)}
+.nodeset v(xpairs.mirror)={start(0.62, 0.65, 0.58, 0.57)}
+.nodeset v(xpairs.nsource)={start(0.37, 0.32, 0.39, 0.42)}
+.nodeset v(xpairs.psource)={start(1.17, 1.30, 1.08, 1.00)}
+.nodeset v(xpairs.switch_diode)={start(0.49, 0.53, 0.46, 0.44)}
+.nodeset v(xpairs.switch_gate)={start(0.63, 0.65, 0.60, 0.60)}
+.nodeset v(xsumming.ab_gate_n)={start(1.22, 1.33, 1.19, 1.10)}
+.nodeset v(xsumming.ab_gate_p)={start(0.78, 0.28, 0.68, 1.34)}
+.nodeset v(xsumming.cascode_n)={start(0.93, 1.03, 0.88, 0.80)}
+.nodeset v(xsumming.cascode_p)={start(0.81, 0.36, 0.73, 1.34)}
+.nodeset v(xsumming.float_bot)={start(0.54, 0.58, 0.51, 0.48)}
+.nodeset v(xsumming.float_top)={start(1.12, 0.87, 0.98, 1.38)}
+.nodeset v(xsumming.shift_mid_n)={start(1.10, 1.19, 1.06, 0.99)}
+.nodeset v(xsumming.shift_mid_p)={start(0.73, 0.28, 0.64, 1.24)}
+.nodeset v(xsumming.shift_n)={start(1.26, 1.34, 1.23, 1.17)}
+.nodeset v(xsumming.shift_p)={start(0.64, 0.20, 0.55, 1.15)}
+.nodeset v(xsumming.stack_n)={start(0.62, 0.65, 0.60, 0.57)}
+.nodeset v(xsumming.stack_p)={start(1.16, 0.85, 1.02, 1.48)}
 
 .control
 set wr_singlescale

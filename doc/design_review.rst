@@ -243,6 +243,70 @@ listed in ``signoff/pending`` and is not built yet.
      - carry rows of signoff/trim_dac.toml with 64 samples; calibrate bench at
        every corner; the run-time table in the design notes (rows
        cpu_loop_bench and cpu_short_benches in signoff/pending).
+   * - R38
+     - The bottom mirror leaves saturation at ss_hot with the input low: xmn1 and
+       xmn2 carry 90 uA, 21 to 22 mV below vdsat, because the cascode shifts
+       were the core's current in res_high_po while the core was ndiff less pdiff,
+       so the resistor corner stacked on the core's own. xmp4 had 13 mV at
+       ff_hot_low and 22 mV at sf_hot.
+     - serious
+     - Every bias current is a voltage over res_high_po (R40), so a shift is a
+       ratio of two resistors times a voltage of the core. The bottom mirror is
+       W 28 um, L 1.25 um, the top cascodes W 180 um, the top sources and their
+       bias units L 2.5 um, and both shifts are retuned (summing notes, section on
+       saturation margins).
+     - row saturation_margin (at least 50 mV) at the locked corners and the
+       crossings: worst 53.8 mV (xmn1, 0.15 V, sf_hot), 58.2 mV
+       at ff_hot among the locked corners (CI run of 2026-12-21).
+   * - R39
+     - At ss_cold the sink xbn2 under the top cascode bias sits 12 mV below vdsat,
+       and xcp carries 0.53 uA instead of 2 uA.
+     - medium
+     - xcp sits in an n-well of its own, tied to its source stack_p, which takes
+       its body effect out of the two gate voltages above the sink. xbn2 keeps
+       62.5 mV at sf_cold, the thinnest corner (CI run of 2026-12-21).
+     - row saturation_margin, which judges the bias branches.
+   * - R40
+     - The bias core rested on 132 kOhm of ndiff less 96 kOhm of pdiff, whose
+       independent spreads no corner exercises: one sigma of the difference
+       moved the current by 16 % up or 12 % down.
+     - serious
+     - Every reference current of the bias block is a voltage over res_high_po:
+       a beta multiplier over 36 kOhm and a share of one gate voltage over
+       480 kOhm, summed in the sink reference. The res corners move them
+       together. Three references and a supply-compensated fourth were tried
+       for the transconductance row (bias notes); the row misses at ss_cold and
+       ss_hot, where the high res corner and the 1.62 V supply both lower the
+       pairs' current, and stands in signoff/pending.
+     - row pairs_gm of signoff/input_pairs.toml at every locked corner
+       (pending at ss_cold and ss_hot); rows phase_margin, settling and
+       linearity with the span at those corners; row startup at the locked
+       corners and the crossings; row saturation_margin.
+   * - R41
+     - The output-current row reads the stage with the load returned to the
+       input level, and its text did not say so.
+     - minor
+     - The row's text names the load condition.
+     - row output_current_spread.
+   * - R42
+     - The transconductance row did not run at ss_hot.
+     - medium
+     - signoff/input_pairs.toml runs ss_hot.
+     - row pairs_gm at ss_hot (pending, 0.371 mS against at least 0.441 in the CI run of
+       2026-12-21).
+   * - R43
+     - The DAC's gate line was timed with W 6 um units, so with W 8 um units it
+       was expected to settle at about 47 us, after bit 5 is decided at 45 us.
+     - medium
+     - A bench powers the whole circuit up on the calibrate bench's timing and
+       steps the code along the largest codes the search can apply (64, 96,
+       112 up to 127). At ss_cold the current is within a quarter step at code
+       127 from 36.8 us on the composite core, and the row is met down to about
+       2.33 uA of reference at ss_cold; xn20 carries more at the locked corners on
+       the final bias (DAC notes, section on the gate line after power-up).
+     - row dac_settling (at most a quarter step at every decision), at the four
+       locked corners: worst 0.029 of a step at ss_cold, second decision (CI
+       run of 2026-12-21).
    * - R44
      - CI in a fresh clone with an empty HOME on eight cores took 55.0 minutes
        and 396 CPU-minutes and failed: the crossings' loop bench at ff_cold_rhigh

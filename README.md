@@ -16,7 +16,8 @@ caeladr is a rail-to-rail class-AB input driver on SKY130 for the on-die telemet
                       +---------------+  ^  +------------------+     | Miller C, switched
                                          |                           +--------------+
                       trim_dac ----------+  (7 bits + rounding unit into bot_p, bot_m)
-                      bias (beta multiplier, start-up) feeds pairs, summing, DAC
+                      bias (beta multiplier and gate-voltage share over res_high_po,
+                            start-up) feeds pairs, summing, DAC
  out --o/o-- sense --> sky130_fd_sc_hd__inv_2 --> cmp --> cal_search --> cal, trim[6:0]
  (o/o: closed in drive mode for in and feedback, in calibration mode for vref and sense)
 ```

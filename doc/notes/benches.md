@@ -59,13 +59,13 @@ The remaining cause lies in the summing and output stages. With the bias block a
 
 **Loop run passed its limit in a clean-clone CI.** A CI run in a fresh clone with an empty HOME took 55 minutes and 396 CPU-minutes and failed: the crossings' loop run at ff_cold_rhigh was at level 31 of 35 when it passed its 20-minute limit, after 18 of its operating points fell from dynamic to true gmin stepping. Magic's netlists of the drawn blocks had 642 MOSFETs, one for each finger, and device evaluation was most of every whole-circuit run. Fix: the configurations simulate the extracted netlists with their parallel fingers merged into `m=N mult=N` instances (96 MOSFETs), with the same figures (notes on merged netlists). The same run then took 338 s in the CI run of 2026-12-21, and the whole of CI 14.5 minutes and 92 CPU-minutes.
 
-**Saturation-margin bench.** benches/saturation.tcl holds the row saturation_margin of both models configurations, which findings R38 and R39 of the design review ask for. It runs the whole follower in drive mode at code 64 with the converter load and 1 kOhm source impedances, as the shift bench does, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with one `op` at inputs of 0.15 V, 0.9 V and VDD-0.15 V of the corner. After each op it reads vds, vdsat and id of every judged MOSFET as `@m.xdut.xBLOCK.INSTANCE.mMODEL[vds]` and saves only v(in) and v(out). The output must be within 10 mV of the input, or the bench fails. The margin of an instance is |vds| - |vdsat| (ngspice gives a pfet's values as magnitudes, and an extracted instance may have drain and source swapped), and the figure margin_mv is the smallest over every device and level; the bench also prints the device and input where it occurs, a table of the six worst devices at all three levels, and saturation.csv with every device in the run folder. The rule sits at the top of the bench with a one-line reason for each block. It judges every MOSFET of ip/bias.spice but the start-up group xs*, and every MOSFET of ip/summing.spice but the class-AB control pair xabp and xabn. Diode-connected devices stay in. A pattern that names no schematic device fails the bench, so a renamed device shows up as a stale rule.
+**Saturation-margin bench.** benches/saturation.tcl holds the row saturation_margin of both models configurations, which findings R38 and R39 of the design review ask for. It runs the whole follower in drive mode at code 64 with the converter load and 1 kOhm source impedances, as the shift bench does, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with one `op` at inputs of 0.15 V, 0.9 V and VDD-0.15 V of the corner. After each op it reads vds, vdsat and id of every judged MOSFET as `@m.xdut.xBLOCK.INSTANCE.mMODEL[vds]` and saves only v(in) and v(out). The output must be within 10 mV of the input, or the bench fails. The margin of an instance is |vds| - |vdsat| (ngspice gives a pfet's values as magnitudes, and an extracted instance may have drain and source swapped), and the figure margin_mv is the smallest over every device and level; the bench also prints the device and input where it occurs, a table of the six worst devices at all three levels, and saturation.csv with every device in the run folder. The rule sits at the top of the bench with a one-line reason for each block. It judges every MOSFET of ip/bias.spice but the start-up group xs*, and every MOSFET of ip/summing.spice but the class-AB control pair xabp and xabn. Diode-connected devices (gate on drain or source) are left out, because their vds is their vgs, so they are saturated by construction, and BSIM's vdsat near weak inversion can exceed a diode's vgs (xsp2 read -18.9 mV at fs_hot). A pattern that names no schematic device fails the bench, so a renamed device shows up as a stale rule.
 
 Names come from the schematic by terminal matching, for both blocks alike (tcl/saturation.tcl, tests in tests/saturation.test). The bench reads each block's subcircuit from $SIGNOFF_NETLIST, which is Magic's merged extraction for the summing stage (instances X0, X1 ...) and the schematic for the bias block today, and matches each simulated MOSFET to the device of ip/BLOCK.spice with the same model, gate, bulk and unordered drain and source nets. An instance with drain equal to source is a dummy and is skipped. Several instances may map to one device (xmp4 is X25 and X26, fingers with unequal junction areas), and the device takes the worst of them. A simulated MOSFET that matches no device, or a device of the rule that nothing matches, fails the bench, so an extraction whose inner nets lose their schematic names fails too. If the bias block is drawn, nothing changes but its netlist. In the runs below the summing stage maps 37 instances onto its 24 judged devices, with 4 instances of xabp and xabn left out and 6 dummies skipped; the bias block judges 10 devices.
 
 **Values split by ngspice's notes.** The first run of the saturation bench lost values, because once the printed lines outgrew the pipe's buffer, ngspice's notes on stderr landed inside them. Fix: tcl/spice.tcl runs ngspice under `stdbuf -oL`, as signoff does for decks, with a test of 800 values printed between the notes of 20 operating points.
 
-Figures on the merged extraction of the summing stage, no mismatch, each from `signoff sim signoff/caeladr.toml saturation --corner CORNER --samples 0 -j 1 --out build/run_CORNER` (crossings.toml for the crossings); the schematic column is the same with `--schematic`. Every operating point needed gmin stepping, at tt the one at VDD-0.15 V also source stepping (row newton_summing). Under /usr/bin/time the tt run took 18.8 to 21.0 s of user time and under 1 s of system time in three runs, of which the bench command alone (ngspice with three operating points) took 6.6 s.
+Figures of the circuit before the changes in the summing notes (section on saturation margins), with diode-connected devices still judged, on the merged extraction of the summing stage, no mismatch, each from `signoff sim signoff/caeladr.toml saturation --corner CORNER --samples 0 -j 1 --out build/run_CORNER` (crossings.toml for the crossings); the schematic column is the same with `--schematic`. Every operating point needed gmin stepping, at tt the one at VDD-0.15 V also source stepping (row newton_summing). Under /usr/bin/time the tt run took 18.8 to 21.0 s of user time and under 1 s of system time in three runs, of which the bench command alone (ngspice with three operating points) took 6.6 s.
 
 | Corner | margin_mv | Device, input | Next | Schematic |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ Figures on the merged extraction of the summing stage, no mismatch, each from `s
 | sf_hot | 24.9 | xmp4, 0.15 V | xmn2 42.9 at 0.15 V | 21.7 |
 | fs_hot | -18.9 | xsp2, every input | xmp4 31.4 at 0.15 V; xmn3 39.5 at 1.83 V | -18.9 |
 
-On the schematic the bench gives the review's figures (R38: -22 mV for xmn1 and xmn2 at ss_hot, 13 mV and 22 mV for xmp4 at ff_hot_low and sf_hot; R39: -12 mV for xbn2 at ss_cold). The extraction moves the bottom mirror by 3.5 mV and xmp4 at sf_hot by 3 mV. Beyond the review's list, xbn2 is also under vdsat at sf_cold (-21.0 mV) and ss_cold_rlow (-6.2 mV), and xsp2, the diode of the p class-AB stack, has vdsat above its vgs at fs_hot (-18.9 mV) and 35 to 38 mV at ff_hot and ff_hot_low, so under the present rule the row stays open at the hot corners with a fast pfet until that diode moves or the rule leaves diodes out. Both rows stand in signoff/pending.
+On the schematic the bench gives the review's figures (R38: -22 mV for xmn1 and xmn2 at ss_hot, 13 mV and 22 mV for xmp4 at ff_hot_low and sf_hot; R39: -12 mV for xbn2 at ss_cold). The extraction moves the bottom mirror by 3.5 mV and xmp4 at sf_hot by 3 mV. Beyond the review's list, xbn2 is also under vdsat at sf_cold (-21.0 mV) and ss_cold_rlow (-6.2 mV), and xsp2, the diode of the p class-AB stack, has vdsat above its vgs at fs_hot (-18.9 mV) and 35 to 38 mV at ff_hot and ff_hot_low, which led to the rule above. The figures of the present circuit are those of the CI run in the datasheet.
 
 **Noise bench: poly resistors, the supply's AC signal and the operating point.** The noise bench (benches/noise.sp, rows input_noise_1k to supply_rejection_1m, reported without limits) runs `.noise` and two AC analyses on the follower in drive mode at 0.9 V, code 64. Four things were checked while bringing it up, in scratch copies of its run folder at tt:
 

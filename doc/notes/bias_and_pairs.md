@@ -68,3 +68,40 @@ The current is a difference, so it amplifies its resistors' errors: 1 % on the n
 **Trailing comments broke netgen.** Netgen reads words after `$` or `;` on a device line as parameters. The size reasons were moved to comment lines above the devices.
 
 **Testbench slips.** The `dc` command inside `.control` takes no brace expressions, so the sweep end is written out per corner. Vectors of an earlier plot need their plot prefix (`dc1.out1`). The first offset formula had a sign slip that showed as a -2 mV mean. Running with mismatch off (zero offset expected) exposed it.
+
+## One resistor kind
+
+The composite core set its current by 132 kOhm of ndiff less 96 kOhm of pdiff. The kit's statistical model gives the two sheets independent spreads, which no corner exercises, and every 1 % between them moved the current by about 3 %. Every reference current of the bias block is now a voltage over res_high_po:
+
+| Share | Circuit | Current at tt |
+|---|---|---|
+| core | beta multiplier xn1 and xn2 (1:8, W 16 and 128 um, L 4 um) over 36 kOhm (two W 1 um, L 55 um segments), ln 8 thermal voltages over the resistor | 0.86 uA of xp3 into nbias |
+| gate voltage | two diodes at xn3's density (xd1, xd2) fed by xp5 lift vstack two gate voltages above vss, and 480 kOhm (eight W 0.35 um, L 65 um segments) from vstack to nbias carries about one gate voltage | about 1.2 uA into nbias |
+| sinks | xn10, xn20, xn30 and xn40 copy nbias; ib_sumn comes from xn40 through the pfet mirror xp41 and xp40 | 2.01 uA (ib_pair and ib_sump), 3.0 uA (ib_dac) |
+
+The core share rises with absolute temperature and the gate-voltage share falls with it and rises at slow process, so with the sheet taken out the sum stays within 3 % from -20 to 105 C. Both shares move by the same factor at a res corner (-12 % at the high corner, +17 % at the low one), which the corners of the sign-off cover. The summing stage's shifts are these currents in res_high_po, so they carry no resistor corner (summing notes). The bias block alone converges by Newton's method, without gmin stepping, at tt, ss_cold, ss_hot, ff_hot, ff_cold_rhigh and ss_cold_rlow (scratch operating points with diode loads on its outputs).
+
+Reference currents (xn10, the sink of ib_pair) from scratch operating points of the whole follower at 0.15 V, schematic:
+
+| Corner | ib_pair | Corner | ib_pair |
+|---|---|---|---|
+| tt | 2.01 uA | ss_cold_rlow | 2.34 uA |
+| ss_cold | 1.73 uA | ff_hot_low | 2.33 uA |
+| ss_hot | 1.80 uA | ff_cold_rhigh | 1.72 uA |
+| ff_hot | 2.41 uA | sf_cold | 1.61 uA |
+| | | fs_cold | 1.75 uA |
+| | | sf_hot | 2.39 uA |
+| | | fs_hot | 2.56 uA |
+
+### Transconductance over the corners
+
+The pairs' transconductance row allows 0.441 to 0.539 mS at 0.9 V. The pairs need about 20 % more current at ss_hot than at tt and 5 % more at ss_cold and ff_hot (table above), while a reference over one sheet falls by 12 % at the high res corner, which the locked corners join to slow process and 1.62 V. The tail mirror of the pairs also gives about 15 % less current at 1.62 V than at 1.98 V. Four references were tried, each with `signoff sim signoff/input_pairs.toml pairs_gm --corner CORNER` on the extracted pairs and the schematic bias, and the crossings with a scratch configuration of the same bench:
+
+| Reference | tt | ss_cold | ss_hot | ff_hot | Crossings |
+|---|---|---|---|---|---|
+| core alone (2.06 uA at tt) | 0.495 mS | 0.373 mS | 0.424 mS | 0.633 mS | |
+| core and a third of gate-voltage share | 0.492 mS | 0.401 mS | 0.394 mS | 0.577 mS | 0.382 to 0.608 mS |
+| core and three fifths of gate-voltage share, less a supply share (vdd less a gate voltage over 330 kOhm, taken from a 2.9 times copy) for ib_pair and ib_dac | 0.489 mS | 0.461 mS | 0.455 mS | 0.506 mS | 0.374 to 0.626 mS |
+| core and three fifths of gate-voltage share (as built) | 0.486 mS | 0.412 mS | 0.371 mS | 0.536 mS | 0.387 to 0.571 mS |
+
+The supply share met the row at the four locked corners by cancelling the tail mirror's supply dependence, but at the crossings, where the res corner no longer goes with the supply, the spread grew to 0.374 to 0.626 mS. It also moved the pairs' current away from the summing stage's, so the output-current row read 28.3 % at ss_cold and 31.1 % at ss_hot against 25 %, and the model's settling 18.3 % at ff_hot against 15 % (`signoff run signoff/caeladr.toml` on that design). Giving the summing stage the same share would raise its currents by 28 % at ff_hot_low, where the saturation margin is thinnest. It was dropped. As built the row misses at ss_cold and ss_hot, by the res corner together with the 1.62 V supply, and stands in signoff/pending. The phase-margin, settling and span rows hold at those corners (CI run of the datasheet).

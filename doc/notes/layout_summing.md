@@ -9,17 +9,18 @@ The block is a stack of rows, each centred on the same axis. A row holds diffusi
 | Row, bottom to top | Devices | Fingers | Arrangement |
 |---|---|---|---|
 | n bias | xbn0 to xbn3, xcn, xsn1 | W 8 L 2, W 2 L 1, W 4 L 0.35 | one island of the mirror's twelve fingers, the cascode-bias replica and the stack |
-| bottom mirror, two rows | xmn1, xmn2 | half-devices of two W 12 um, L 2 um fingers | ABBA over two rows, one dummy gate at each end of a row |
+| bottom mirror, two rows | xmn1, xmn2 | half-devices of two W 7 um, L 1.25 um fingers | ABBA over two rows, one dummy gate at each end of a row |
 | bottom cascodes | xmn3, xmn4 | units of two W 6 um, L 1 um fingers | ABBA ABBA, touching units of one device in one island |
 | Miller return | xrmp, xrmn | W 1.41 um, L 2 um | side by side, gp and gn on two straps at the upper heads |
-| shift resistors | xrp1, xrp2, xrn1, xrn2 | W 0.35 um, L 28 um (p) and 36 um (n) | two pairs, lower heads joined on metal1, upper heads on their own straps |
+| shift resistors | xrp1, xrp2, xrn1, xrn2 | W 0.35 um, L 19.4 um (p) and 40.8 um (n) | two pairs, lower heads joined on metal1, upper heads on their own straps |
 | n class-AB | xsn2, xfsn, xabn | 33, 2 and 24 units of W 1 um, L 0.35 um | unit arrays under one gate bar |
 | p class-AB | xsp2, xfsp, xabp | 29, 48 and 24 units of W 2 um, L 0.35 um | unit arrays under one gate bar |
-| top cascodes | xmp3, xmp4 | units of two W 7.5 um, L 1 um fingers | ABBA repeated four times |
-| top sources, two rows | xmp1, xmp2 | half-devices of twelve W 14 um, L 3 um fingers | ABBA over two rows, one dummy gate at each end of a row, an extra well tap under the first row |
-| p bias | xbp0 to xbp3, xcp, xsp1 | W 16 L 3, W 8 L 1, W 4 L 0.5 | two mirror islands under one bar, the cascode-bias replica and the stack |
+| top cascodes | xmp3, xmp4 | units of two W 7.5 um, L 1 um fingers | ABBA repeated six times |
+| top sources, two rows | xmp1, xmp2 | half-devices of twelve W 14 um, L 2.5 um fingers | ABBA over two rows, one dummy gate at each end of a row, an extra well tap under the first row |
+| p bias | xbp0 to xbp3, xsp1 | W 16 L 2.5, W 4 L 0.5 | two mirror islands under one bar and the stack |
+| top cascode bias | xcp | W 8 L 1 | one island in an n-well of its own, 1.45 um above the main well, tapped to stack_p |
 
-The n-well covers the five p rows. A dummy gate shares the diffusion of the row's end, and its poly is contacted underneath to the rail strips on both of its sides, so source, drain and gate are all vdd (or vss) and LVS drops it. The eight dummies are the only devices that LVS leaves out.
+The n-well covers the five p rows below the top cascode bias, whose own well keeps xcp's body on its source. A dummy gate shares the diffusion of the row's end, and its poly is contacted underneath to the rail strips on both of its sides, so source, drain and gate are all vdd (or vss) and LVS drops it. The eight dummies are the only devices that LVS leaves out.
 
 Every row's tap runs 0.3 um past its diffusion, so that the far corners of the wide rows stay within the 15 um latch-up distance. The straps are 0.3 um wide on a 0.8 um pitch, and islands under one bar are 0.8 um apart. In the top rows the vdd strap lies between the top_m and top_p straps. The spines are 0.4 um wide (1 um for vdd and vss).
 

@@ -92,7 +92,7 @@ Results of `signoff sim signoff/caeladr.toml dac_settle --corner CORNER --sample
 
 At ss_cold the current comes within 1 % of its settled value at 35.0 us and within a quarter step at code 127 at 36.75 us, so bit 5, decided at 45 us, sees it within 0.0021 %. The estimate of about 47 us for the W 8 um units, which scaled the earlier power-up deck's 35 us by the gate capacitance, does not hold in the whole circuit. While the line slews, the units draw part of the channel charge forming under their gates through their drains, which have no other path. In a copy of the bench's run folder with the drains saved (extracted DAC, as above), src6 falls to -1.06 V at 18.7 us at tt (-1.00 V at 22.4 us at ss_cold), and the DAC delivers 1 % of its current only from 21.4 us at tt (25.0 us at ss_cold), when the gate line is within 77 mV (58 mV) of its final value.
 
-The reference needed at ss_cold was found in copies of the bench's run folder at ss_cold, with xn20's width (and its junction areas) changed in cells.spice, run with `ngspice -b run.sp` and the bench's post-processing. The core current is that of xp1, 2.107 uA at ss_cold in every run, and the worst decision is always the second (45 us, code 96).
+The table above and the sweep below ran on the bias block's composite core, before every reference current came from res_high_po (bias notes). The reference needed at ss_cold was found in copies of the bench's run folder at ss_cold, with xn20's width (and its junction areas) changed in cells.spice, run with `ngspice -b run.sp` and the bench's post-processing. The core current is that of xp1, 2.107 uA at ss_cold in every run, and the worst decision is always the second (45 us, code 96).
 
 | xn20 W | xn20 current | Ratio to the core | settle_error_lsb | Within a quarter step at code 127 |
 |---|---|---|---|---|
@@ -106,7 +106,7 @@ The reference needed at ss_cold was found in copies of the bench's run folder at
 | 42 um | 2.737 uA | 1.30 | 0.011 | 40.55 us |
 | 47.25 um | 3.081 uA | 1.46 | 0.0008 | 36.75 us |
 
-Interpolated in the logarithm of the error, the row is met from about 2.33 uA at ss_cold (1.11 times the core current), and half of its limit from about 2.42 uA (1.15 times). The present 3.08 uA meets it with 0.0008 of a step, so xn20 stays at W 47.25 um. Its ratio to the core current is set by the widths and by the drain voltages: 1.51 at tt, 1.46 at ss_cold, 1.50 at ss_hot and 1.54 at ff_hot (same runs at W 47.25 um). At that ratio the row holds as long as the core carries at least 1.59 uA at ss_cold (1.66 uA for half the limit). A core whose current falls further at ss_cold needs a larger ratio. Every unit carries 1/60 of xn20's current, so a wider xn20 also raises the DAC's step and span, and the DAC with its reference already draws 3.13 times xn20's current (9.7 uA at tt against the plan's budget of 10 uA).
+Interpolated in the logarithm of the error, the row is met from about 2.33 uA at ss_cold (1.11 times the core current), and half of its limit from about 2.42 uA (1.15 times). The present 3.08 uA meets it with 0.0008 of a step, so xn20 stays at W 47.25 um. Its ratio to the core current is set by the widths and by the drain voltages: 1.51 at tt, 1.46 at ss_cold, 1.50 at ss_hot and 1.54 at ff_hot (same runs at W 47.25 um). At that ratio the row holds as long as the core carries at least 1.59 uA at ss_cold (1.66 uA for half the limit). A core whose current falls further at ss_cold needs a larger ratio. With the bias block on res_high_po alone, xn20 copies nbias and carries 3.05 uA at tt, 2.61 uA at ss_cold, 2.77 uA at ss_hot and 3.66 uA at ff_hot (scratch operating points of the whole follower, schematic), so ss_cold stays above the 2.42 uA of half the limit and xn20 keeps its width. The row's figures on that bias are those of the CI run in the datasheet. Every unit carries 1/60 of xn20's current, so a wider xn20 also raises the DAC's step and span, and the DAC with its reference already draws 3.13 times xn20's current (9.7 uA at tt against the plan's budget of 10 uA).
 
 The bench takes 29.5 s of CPU at tt on one core (`/usr/bin/time -v signoff sim signoff/caeladr.toml dac_settle --corner tt --samples 0 -j 1`, 28.8 s user, 0.7 s system), of which ngspice takes 18.6 s (`/usr/bin/time ngspice -b run.sp` in a copy of the run folder), against the plan's budget of 40 s for a short bench. No operating point of the four runs needed gmin stepping.
 

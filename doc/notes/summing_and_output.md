@@ -202,6 +202,38 @@ The branch alone therefore fails, with every gate but xmp1's held at its solutio
 
 With the real stack and cascode bias devices in place of the held gates (ideal 2 uA into ib_sump and ib_sumn), the same ten currents converge at 4 points, with ib_sump and ib_sumn held at 2, and with cascode_n held at 10, with or without those two (ab_gate_p, ab_gate_n or cascode_p held with them instead: 3 each). The whole circuit at tt with ib_pair, ib_sump and ib_sumn held by ideal sources (and the bias block's outputs held apart from them) still steps at 0.15 V, 0.9 V and VDD-0.15 V, and also with cascode_n held. Holding the bias nets takes their own iterations out of the problem, and even then the whole circuit does not converge, so the bias distribution of the summing stage is one part of the cause that can be named, and the input pairs' and output stage's parts were not found. Row newton_summing stays in signoff/pending, and the loop bench keeps `.option noopiter`.
 
+## Saturation margins
+
+The saturation-margin row asks 50 mV of vds over vdsat on every current source, mirror, cascode and bias-branch device of the summing stage and the bias block at inputs of 0.15 V, 0.9 V and VDD-0.15 V, at the four locked corners and the seven crossings. Three places were short:
+
+- The bottom mirror (xmn1, xmn2) at 0.15 V, where it carries the p pair's whole tail and the top source, about 90 uA at the hot corners. Its drain sits the bottom shift below gn, while the cascode xmn3 needs the same room between bot_m and float_bot at VDD-0.15 V, where the output sources the load and float_bot is low.
+- The top source xmp2 and cascode xmp4 at 0.15 V, where the output sinks the load and gp sits closest to vdd. The fast corners at 105 C have the least room.
+- The sink xbn2 under the top cascode bias at 1.62 V and -20 C. Its drain sits two pfet gate voltages below vdd (xsp1 and xcp), and xcp's body on vdd added about 0.1 V of body effect.
+
+The shifts used to be the core's current in res_high_po while the core was ndiff less pdiff, so at the high res corner both rose and the shift grew by a third. With every bias current a voltage over res_high_po (bias notes), a shift is now a ratio of two resistors times a voltage of the core, with no resistor corner.
+
+Worst margin over the eleven corners, with the device, input and corner, from scratch operating points of the whole follower with the schematic summing stage (`signoff sim` of a scratch configuration with `--schematic`, diode-connected devices left out). Each step keeps the changes above it:
+
+| Step | Worst margin | Next |
+|---|---|---|
+| composite core, as before | -21.7 mV, xmn2, 0.15 V, ss_hot | -21.0 mV, xbn2, sf_cold |
+| core on res_high_po alone | -58.2 mV, xmn2, 0.15 V, sf_hot | -45.7 mV, xmn2, 0.15 V, ff_hot |
+| core with a third of gate-voltage share | -7.9 mV, xbn2, sf_cold | -1.0 mV, xmn2, 0.15 V, sf_hot |
+| mirror L 1.5 um, bottom shift 30 mV lower, xcp four times wider, top shift 30 mV lower | -16.9 mV, xmp2, 0.15 V, fs_hot | 4.2 mV, xbn2, sf_cold |
+| top cascodes W 150 um, bottom shift back, top shift 37 mV lower still | 4.5 mV, xbn2, sf_cold | 30.1 mV, xmn2, 0.15 V, sf_hot |
+| xcp back at W 8 um in a well of its own on stack_p, mirror L 1.25 um | 34 mV, xmp2, 0.15 V, fs_hot | 48 mV, xmn3, VDD-0.15 V, fs_hot |
+| mirror W 28 um, top cascodes W 180 um, both shifts retuned | 41.4 mV, xmp4, 0.15 V, ff_hot_low | 45.7 mV, xmp4, 0.15 V, fs_hot |
+
+The next three steps ran with the supply-share reference of the bias notes, which was later dropped:
+
+| Step | Worst margin | Next |
+|---|---|---|
+| both shifts retuned | 49.6 mV, xmp4, 0.15 V, ff_hot_low | 51.0 mV, xmn3, VDD-0.15 V, ss_hot |
+| mirror W 32 um | 47.9 mV, xmn3, VDD-0.15 V, ss_hot | 49.2 mV, xmn3, VDD-0.15 V, ff_hot_low |
+| mirror back at W 28 um, top sources and their bias units at L 2.5 um | 51.9 mV, xmn1, 0.15 V, sf_hot | 53.8 mV, xmn1, 0.15 V, ff_hot_low |
+
+A wider mirror lowers its own saturation voltage but also float_bot, its gate, which is the drain of xmn3, so at W 32 um the room went from xmn1 to xmn3. The top sources went to L 2.5 um together with xbp0 to xbp3, so that the mirror ratio stays. With the final reference (core and three fifths of gate-voltage share) the bottom shift was set 5 mV lower, and the saturation bench on the extracted summing stage (`signoff sim signoff/caeladr.toml saturation --samples 0` and the same on signoff/crossings.toml) gave 53.8 mV at sf_hot (xmn1, 0.15 V) as its worst and 54.2 mV at ff_hot_low. The datasheet gives the figures of the CI run.
+
 ## Settling from the top of the range
 
 With the bottom mirror at W 48 um and the bottom cascodes at W 48 um, the model bench of a CI run at ff_hot read 135.9 ns for the transistors against 108.7 ns for the model (20.0 %, row model_settling at most 15 %). The slowest transistor step was the fall from VDD-0.15 V, which undershot by 39 mV and settled late, while the model has no such tail. Scratch step decks of the schematic at ff_hot traced it to the bottom mirror: the fall settled in 134.3 ns as drawn, 126.6 ns with the mirror at W 24 um and 124.4 ns with the cascodes at W 32 um as well, while the Miller return at L 2 um (136.2 ns), the output devices at 10 and 8 units (138.8 ns) and 2 pF on the cascode and class-AB bias nodes (134.9 ns) changed nothing. The wider mirror had halved the pole at float_bot, which carries half of the signal. Fix: the mirror at W 24 um and the cascodes at W 32 um. Scratch operating points keep them above their saturation voltage (xmn2 by 68 mV at sf_hot and 0.15 V, xmn3 by 73 mV at the (ss, 1.62 V, -20 C, low passives) crossing and VDD-0.15 V). Afterwards `signoff sim signoff/caeladr.toml model --corner ff_hot --samples 0` read 124.9 ns against 120.9 ns (3.2 %) on the extracted core, and the loop bench 67.3 deg at ff_hot.
