@@ -28,38 +28,40 @@ In drive mode (`cal` low) the amplifier is a unity-gain buffer from `in` to `out
 
 The [datasheet](doc/datasheet.md), with its plots, and the [error budget](doc/error_budget.md) are generated from a sign-off run of every configuration by `make datasheet`, and name that run. The [search record](doc/search_record.md) calibrates the Verilog-A model 1000 times over the untrimmed spread of the same run.
 
-Figures from the `signoff run signoff/caeladr.toml` of the CI run of 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME), at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only, with parallel fingers merged into one instance each, which gives the same figures as Magic's finger-by-finger netlists), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF OPEN: every locked row is met, and what stays open is listed in signoff/pending (the open-loop gain at VDD-0.15 V, one planted fault that the model's margin no longer catches, Newton convergence of the whole circuit and the CPU budgets of the loop and step benches). That CI run took 14.5 minutes and 92 CPU-minutes on eight cores.
+Figures from the `signoff run signoff/caeladr.toml` of the last CI run of 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME, commit fe4837d), at the corners of the locked limits: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 105 C) and ff_hot (1.98 V, 105 C). The input pairs, the summing stage and the trim DAC were simulated from their extracted layouts (capacitance only, with parallel fingers merged into one instance each, which gives the same figures as Magic's finger-by-finger netlists), and the bias, output stage and mode switches from their schematics with estimated wire loads; the Netlist column calls this the extracted core. Mismatch rows use eight fixed-seed samples at each named corner. The verdict of that run is SIGNOFF OPEN: every locked row is met, and what stays open is listed in signoff/pending (the open-loop gain at VDD-0.15 V, the pairs' transconductance at ss_cold and ss_hot, one planted fault that the model's margin no longer catches, Newton convergence of the whole circuit and the CPU budgets of the loop and step benches). That CI run took 19.0 minutes and 126 CPU-minutes on eight cores.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| residual offset after calibration, under mismatch | at most 0.6 mV | 0.127 mV | ss_hot, sample 5 of 8 | extracted core |
-| residual offset after calibration, no mismatch | at most 0.6 mV | 0.092 mV | ss_hot (0.046 to 0.092 over the corners) | extracted core |
+| residual offset after calibration, under mismatch | at most 0.6 mV | 0.118 mV | ff_hot, sample 7 of 8 | extracted core |
+| residual offset after calibration, no mismatch | at most 0.6 mV | 0.077 mV | ss_cold (0.040 to 0.077 over the corners) | extracted core |
 | calibration time, request to settled output | at most 100 us | 70.1 us | tt | extracted core |
-| unity-gain phase margin, input 0.15 V to VDD-0.15 V | at least 55 deg | 67.3 deg | ff_hot | extracted core |
-| settling of a 0.5 V step to 1 mV | at most 250 ns | 139 ns | ss_hot | extracted core |
-| deviation from a straight line, 0.15 V to VDD-0.15 V | at most 1.5 mV | 0.127 mV | ss_hot | extracted core |
-| quiescent supply current at 0.9 V | at most 650 uA | 403 uA | tt | extracted core |
-| start-up after 100 ns and 100 us supply ramps | at most 10 us | 3.61 us | ss_cold | extracted core |
-| loop gain at 10 Hz with the output 0.15 V from either rail (own row, pending) | at least 60 dB | 59.97 dB | ff_hot, VDD-0.15 V | extracted core |
-| output stage's current at 0.3 V and VDD-0.3 V against 0.9 V (own row) | within 25 % | 21.8 % | ss_cold | extracted core |
-| shift of the offset from its 0.9 V value, inputs 0.15 to 0.65 V (own row) | at most 0.5 mV | 0.26 mV | ss_hot | extracted core |
-| settling of the Verilog-A model against the transistors, six 0.5 V steps | within 15 % | 6.1 % (0.9 to 6.1) | ss_cold | model against extracted core |
-| phase margin of the model's fitted poles, worst input level (own row) | at least 55 deg | 72.9 deg | ff_hot | model |
+| unity-gain phase margin, input 0.15 V to VDD-0.15 V | at least 55 deg | 68.7 deg | ff_hot | extracted core |
+| settling of a 0.5 V step to 1 mV | at most 250 ns | 157 ns | ss_hot | extracted core |
+| deviation from a straight line, 0.15 V to VDD-0.15 V | at most 1.5 mV | 0.078 mV | ff_hot | extracted core |
+| quiescent supply current at 0.9 V | at most 650 uA | 391 uA | tt | extracted core |
+| start-up after 100 ns and 100 us supply ramps | at most 10 us | 3.55 us | ss_cold | extracted core |
+| loop gain at 10 Hz with the output 0.15 V from either rail (own row, pending) | at least 60 dB | 59.16 dB | ff_hot, VDD-0.15 V | extracted core |
+| output stage's current at 0.3 V and VDD-0.3 V against 0.9 V, load returned to the input (own row) | within 25 % | 24.2 % | ss_cold | extracted core |
+| shift of the offset from its 0.9 V value, inputs 0.15 to 0.65 V (own row) | at most 0.5 mV | 0.108 mV | ff_hot | extracted core |
+| saturation margin of the bias block and the summing stage, inputs 0.15 V, 0.9 V and VDD-0.15 V (own row) | at least 50 mV | 58.2 mV | ff_hot, xmn1 at 0.15 V | extracted core |
+| DAC current at each search decision after power-up against its settled value (own row) | within a quarter step | 0.029 step | ss_cold, second decision | extracted core |
+| settling of the Verilog-A model against the transistors, six 0.5 V steps | within 15 % | 6.7 % (1.2 to 6.7) | ss_hot | model against extracted core |
+| phase margin of the model's fitted poles, worst input level (own row) | at least 55 deg | 74.8 deg | ff_hot | model |
 | search logic testbench and reset test in Icarus | no failures | 0 failures | | RTL |
 | routed search logic: worst setup and hold slack, route violations | at least 0 ns, none | 7998 ns, 0.182 ns, 0 | slow and fast library corners, 5 % derate | routed layout |
 
-The reported rows without a limit (offset before trim, the drift stretch row and the offset at the ends of the range after a trim at 0.9 V) are in the [datasheet](doc/datasheet.md), written from the same run.
+The reported rows without a limit (offset before trim, the drift stretch row, the offset at the ends of the range after a trim at 0.9 V, and the noise and supply rejection of the follower at 0.9 V) are in the [datasheet](doc/datasheet.md), written from the same run. At tt the input-referred noise is 70 nV/rtHz at 1 kHz and 16 nV/rtHz at 1 MHz, the output noise from 10 Hz to 1 GHz is 115 uV rms, and the rejection of vdd is 92 dB at 10 Hz and 29 dB at 1 MHz (.noise and AC analyses on the drive-mode operating point, extracted core).
 
 The drawn blocks have their own configurations, each with DRC, LVS, extraction and rows on the block alone. Figures from `signoff run signoff/CELL.toml` in the same CI run, on the extracted layout:
 
 | Block | Area | Row | Limit | Figures |
 |---|---|---|---|---|
-| trim_dac | 69780 um2 | widest major-carry gap, 64 samples | 0.10 mV (0.388 to 0.474 steps) | 0.277 to 0.391 steps |
-| trim_dac | | sigma of the 63 to 64 gap, 64 samples | 0.025 mV (0.097 to 0.119 steps) | 0.065 to 0.092 steps |
-| input_pairs | 5290 um2 | transconductance at 0.9 V, tt, ss_cold, ff_hot, real bias block | 0.441 to 0.539 mS | 0.476 to 0.493 mS |
-| summing | 16794 um2 | transresistance to gp and to gn, four corners | at least 1.35 Mohm | 4.50 to 27.7 Mohm (gp), 2.66 to 6.67 Mohm (gn) |
+| trim_dac | 69780 um2 | widest major-carry gap, 64 samples | 0.10 mV (0.388 to 0.474 steps) | 0.300 to 0.413 steps |
+| trim_dac | | sigma of the 63 to 64 gap, 64 samples | 0.025 mV (0.097 to 0.119 steps) | 0.080 to 0.115 steps |
+| input_pairs | 5290 um2 | transconductance at 0.9 V, tt, ss_cold, ss_hot, ff_hot, real bias block | 0.441 to 0.539 mS | 0.371 to 0.536 mS (pending at ss_cold and ss_hot) |
+| summing | 16137 um2 | transresistance to gp and to gn, four corners | at least 1.35 Mohm | 4.80 to 13.5 Mohm (gp), 2.96 to 5.71 Mohm (gn) |
 
-signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up and offset-shift benches on the extracted core at seven crossings of the process, supply, temperature and passive ranges (ss_cold_rlow, ff_hot_low, ff_cold_rhigh, sf_cold, fs_cold, sf_hot, fs_hot), against the same limits. Its worst figures in `signoff run signoff/crossings.toml` of the same CI run, on the extracted core: residual offset without mismatch 0.097 mV (sf_cold), phase margin 66.9 deg (fs_hot), settling 169 ns (sf_cold), start-up 3.88 us (sf_cold), offset shift 0.14 mV (fs_hot), and loop gain at VDD-0.15 V 58.67 dB (fs_hot, pending).
+signoff/crossings.toml runs the calibrate (no mismatch), loop, step, start-up, offset-shift and saturation benches on the extracted core at seven crossings of the process, supply, temperature and passive ranges (ss_cold_rlow, ff_hot_low, ff_cold_rhigh, sf_cold, fs_cold, sf_hot, fs_hot), against the same limits. Its worst figures in `signoff run signoff/crossings.toml` of the same CI run, on the extracted core: residual offset without mismatch 0.092 mV (sf_cold), phase margin 68.5 deg (fs_hot), settling 185 ns (sf_cold), start-up 3.77 us (sf_cold), offset shift 0.18 mV (fs_hot), saturation margin 53.8 mV (sf_hot, xmn1 at 0.15 V), and loop gain at VDD-0.15 V 57.76 dB (fs_hot, pending).
 
 ## Use
 

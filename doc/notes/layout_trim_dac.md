@@ -163,3 +163,5 @@ The residual limit is 0.6 mV, the startup limit 10 us, and every calibration fin
 ## Checks run
 
 `signoff run signoff/trim_dac.toml -j 2` runs DRC (KLayout and Magic), LVS with the substrate on vss, extraction, the eight carry rows with 64 samples at each corner on the extracted netlist, and the planted fault dac_unit_miswired, which moves the outermost left unit of bit 6 onto src5 and fails LVS. The bench was not run at the crossings.
+
+**A new draw of the carry samples after the bias change.** In the last CI run of 2026-12-21 the sigma of the 63 to 64 gap rose from 0.079 to 0.097 steps at tt and from 0.092 to 0.1145 steps at ss_cold, against a limit of 0.1151 there. The bias block gained devices before the DAC in the carry deck, so every sample draws its DAC mismatch from a later place in the seeded sequence. With the bias instance moved after the DAC in a scratch copy of the deck, so that the DAC's draws stay as they were, the sigma at tt was 0.0786 steps with the old bias block and 0.0816 with the new one (`signoff sim signoff/trim_dac.toml dac_carry --corner tt -j 8` on each copy). The change of circuit moves it by 4 %, and the rest is the new draw, which R17 of the design review expects of 64 samples. The carry deck keeps its order, so the row stays judged on the draw that the circuit gives, and it holds at ss_cold by 0.5 %.

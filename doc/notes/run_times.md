@@ -39,3 +39,28 @@ The CI run of 2026-12-20, before the merge, took 37.9 minutes and 271 CPU-minute
 A second CI run of the same day, from a fresh clone of the commit that adds only documents and a shorter branch of the merge script to the first, took 14.7 minutes and 92.6 CPU-minutes with the same verdicts. Its configurations took 838 s (caeladr), 528 s (crossings), 10 s (input_pairs), 12 s (summing) and 190 s (trim_dac), and its longest run was again the crossings' loop run at ff_cold_rhigh, 347 s.
 
 A third CI run of the same day, from a fresh clone of the commit that adds the third Newton search of the summing notes (documents and the pending list only; circuits, benches and configurations as in the first two), took 17.7 minutes and 108.3 CPU-minutes (105.8 user, 2.5 system) with the same verdicts. Its configurations took 1006 s and 65.2 CPU-minutes (caeladr), 610 s and 27.4 (crossings), 11 s (input_pairs), 14 s (summing) and 224 s and 13.5 (trim_dac). Its longest run was the crossings' loop run at ff_cold_rhigh, 420 s against 20 minutes, and the main configuration's loop run at ff_hot took 336 s. On two cores its CPU time alone would take about 54 minutes.
+
+## After the bias moved to one resistor kind
+
+The last CI run of 2026-12-21, from a fresh clone of the commit with the bias block on res_high_po, the saturation margins of the summing stage and the noise, saturation and DAC-settling benches (fe4837d, `HOME=... bash .ci/run`, eight cores), took 19.0 minutes (1141 s) and 125.6 CPU-minutes (123.1 user, 2.5 system), within 30 minutes and 150 CPU-minutes. On two cores its CPU time alone would take about 63 minutes.
+
+| Configuration | Wall time | CPU time | Cores |
+|---|---|---|---|
+| caeladr | 1092 s | 76.0 min | 8 |
+| crossings | 746 s | 32.6 min | 4, first in the second lane |
+| input_pairs (now four corners) | 11 s | 0.6 min | 4, second lane |
+| summing | 17 s | 0.9 min | 4, second lane |
+| trim_dac | 239 s | 14.6 min | 4, second lane |
+
+Wall time of the new benches and of the longest ones in that run, from the first and last file of each run folder:
+
+| Bench | Runs | Median | Longest | CPU at tt, one core | Time limit |
+|---|---|---|---|---|---|
+| noise | 4 | 18 s | 23 s | 22.2 s | 30 min |
+| saturation | 4 main, 7 crossings | 11 s (5 s) | 14 s | 18.8 to 21.0 s | 5 min |
+| dac_settle | 4 | 40 s | 46 s | 29.5 s | 30 min |
+| loop | 4 main, 7 crossings | 222 s (195 s) | 445 s (ff_cold_rhigh) | | 20 min |
+| model | 4 | 130 s | 149 s | | 10 min |
+| transfer | 4 | 65 s | 75 s | | 5 min |
+
+Every run finished within half of its time limit; the longest, the crossings' loop run at ff_cold_rhigh, took 445 s against 20 minutes. The CPU figures at tt come from `/usr/bin/time` on `signoff sim -j 1 signoff/caeladr.toml BENCH --corner tt --samples 0`, run while the benches were built, at a load of one to four.
