@@ -71,6 +71,7 @@ spectrum::write_curve [file join $dir rejection_curve.txt] {frequency_hz rejecti
 puts [format "noise_1k_nv = %.3f" $noise_1k]
 puts [format "noise_1m_nv = %.3f" $noise_1m]
 puts [format "noise_out_uv = %.3f" [expr {$noise_out * 1e6}]]
-puts [format "psrr_10_db = %.2f" [spectrum::level_at $gain_axis $rejection 10]]
-puts [format "psrr_100k_db = %.2f" [spectrum::level_at $gain_axis $rejection 1e5]]
-puts [format "psrr_1m_db = %.2f" [spectrum::level_at $gain_axis $rejection 1e6]]
+foreach {name f} {psrr_10_db 10 psrr_100k_db 1e5 psrr_1m_db 1e6} {
+    puts [format "$name = %.2f" [expr {[measure::gain_db_at $gain_axis $input_gains $f]
+        - [measure::gain_db_at $gain_axis $supply_gains $f]}]]
+}

@@ -155,24 +155,6 @@ proc spectrum::rejection_db {input supply} {
     return $levels
 }
 
-# a level in dB at frequency f, interpolated linearly in dB against log
-# frequency between the two points around it
-proc spectrum::level_at {frequencies levels f} {
-    set frequencies [axis $frequencies "frequency axis"]
-    set levels [measure::numbers $levels "levels"]
-    if {[llength $levels] != [llength $frequencies]} {
-        error "spectrum: levels have [llength $levels] points on an axis of [llength $frequencies]"
-    }
-    set f [inside $frequencies $f "frequency"]
-    set i [segment $frequencies $f]
-    set fa [lindex $frequencies $i]
-    set fb [lindex $frequencies [expr {$i + 1}]]
-    set share [expr {log($f / $fa) / log($fb / $fa)}]
-    set la [lindex $levels $i]
-    set lb [lindex $levels [expr {$i + 1}]]
-    return [expr {$la + $share * ($lb - $la)}]
-}
-
 # largest relative difference of two positive curves on their own axes, at the
 # points of the second: the first is interpolated there
 proc spectrum::largest_difference {frequencies values other_frequencies other_values} {

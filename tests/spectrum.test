@@ -160,15 +160,6 @@ test rejection-garbled {a garbled gain fails} -body {
     spectrum::rejection_db {{1 0}} {{1e-3 O}}
 } -returnCodes error -match glob -result {*not a number*}
 
-test level-between {a level between points, linear in dB against log frequency} -body {
-    list [spectrum::level_at {10 1000 1e5} {60 40 0} 100] [spectrum::level_at {10 1000 1e5} {60 40 0} 1e4] \
-        [spectrum::level_at {10 1000 1e5} {60 40 0} 10]
-} -result {50.0 20.0 60.0}
-
-test level-outside {a level past the axis fails} -body {
-    spectrum::level_at {10 1000} {60 40} 1e4
-} -returnCodes error -match glob -result {*outside the axis*}
-
 # comparing two curves
 
 test difference-known {the largest relative difference, wherever it lies} -body {
